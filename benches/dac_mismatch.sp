@@ -9,45 +9,46 @@ vcm vcm 0 pwl(0 0 1n {vcm})
 
 vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p {0.5*tper-100p} {tper})
 rclk clk_s clk 50
-xclkgen clk ph1 ph2 bp dh pe stb ckr vdd 0 clkgen
+xclkgen clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd 0 clkgen
 
-* code high for the retiming edges at 20.8 ns and 33.3 ns
-vd d_s 0 pwl(0 0 10n 0 10.1n {vdd} 35n {vdd} 35.1n 0)
+* code high for the retiming edges at 20.8 ns and 33.3 ns; it changes 2 ns after a rising edge, as
+* the comparators' outputs do, because the units' latches are open while the clock is low
+vd d_s 0 pwl(0 0 16.5n 0 16.6n {vdd} 41.5n {vdd} 41.6n 0)
 rd d_s d 50
 
 * each unit into its own ammeter, and its code line into the direct-path gate of the summer
 
-xunit0 d ckr vrefp vrefn outp0 outn0 q0 vdd 0 dac_unit
+xunit0 d ckr ckrb vrefp vrefn outp0 outn0 q0 vdd 0 dac_unit
 vp0 outp0 vcm 0
 vn0 outn0 vcm 0
 xload0p qb0 q0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload0n qb0 q0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xunit1 d ckr vrefp vrefn outp1 outn1 q1 vdd 0 dac_unit
+xunit1 d ckr ckrb vrefp vrefn outp1 outn1 q1 vdd 0 dac_unit
 vp1 outp1 vcm 0
 vn1 outn1 vcm 0
 xload1p qb1 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload1n qb1 q1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xunit2 d ckr vrefp vrefn outp2 outn2 q2 vdd 0 dac_unit
+xunit2 d ckr ckrb vrefp vrefn outp2 outn2 q2 vdd 0 dac_unit
 vp2 outp2 vcm 0
 vn2 outn2 vcm 0
 xload2p qb2 q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload2n qb2 q2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xunit3 d ckr vrefp vrefn outp3 outn3 q3 vdd 0 dac_unit
+xunit3 d ckr ckrb vrefp vrefn outp3 outn3 q3 vdd 0 dac_unit
 vp3 outp3 vcm 0
 vn3 outn3 vcm 0
 xload3p qb3 q3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload3n qb3 q3 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xunit4 d ckr vrefp vrefn outp4 outn4 q4 vdd 0 dac_unit
+xunit4 d ckr ckrb vrefp vrefn outp4 outn4 q4 vdd 0 dac_unit
 vp4 outp4 vcm 0
 vn4 outn4 vcm 0
 xload4p qb4 q4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload4n qb4 q4 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xunit5 d ckr vrefp vrefn outp5 outn5 q5 vdd 0 dac_unit
+xunit5 d ckr ckrb vrefp vrefn outp5 outn5 q5 vdd 0 dac_unit
 vp5 outp5 vcm 0
 vn5 outn5 vcm 0
 xload5p qb5 q5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xload5n qb5 q5 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xunit6 d ckr vrefp vrefn outp6 outn6 q6 vdd 0 dac_unit
+xunit6 d ckr ckrb vrefp vrefn outp6 outn6 q6 vdd 0 dac_unit
 vp6 outp6 vcm 0
 vn6 outn6 vcm 0
 xload6p qb6 q6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1

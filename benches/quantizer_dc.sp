@@ -15,7 +15,7 @@ xbias vbp vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m=1
 
 vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p {duty*tper-100p} {tper})
 rclk clk_s clk 50
-xclkgen clk ph1 ph2 bp dh pe stb ckr vdd 0 clkgen
+xclkgen clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd 0 clkgen
 
 * the first cycle drives the top level whatever the power-up code, and each later cycle puts y
 * in the middle of one output level, given the code fed back from the cycle before
@@ -33,8 +33,8 @@ vx2n x2n_s 0 pwl(0 0.2600 8.75n 0.2600 8.85n 0.2805 21.25n 0.2805 21.35n 0.3542 
 rx2n x2n_s x2n 50
 
 xquantizer inp inn x1p x1n x2p x2n q6 q5 q4 q3 q2 q1 q0 d6 d5 d4 d3 d2 d1 d0
-+ vrefp vrefn vcm ph1 ph2 bp dh pe stb vbp vdd 0 quantizer
-xdac d6 d5 d4 d3 d2 d1 d0 vgp vgn q6 q5 q4 q3 q2 q1 q0 vrefp vrefn ckr vdd 0 dac
++ vrefp vrefn vcm ph1 ph2 bp dh pe peb stbb stbd vbp vdd 0 quantizer
+xdac d6 d5 d4 d3 d2 d1 d0 vgp vgn q6 q5 q4 q3 q2 q1 q0 vrefp vrefn ckr ckrb vdd 0 dac
 vgp vgp 0 {vcm}
 vgn vgn 0 {vcm}
 

@@ -10,10 +10,14 @@ C {opin.sym} -300 -360 0 0 {name=p3 lab=ph2}
 C {opin.sym} -300 -340 0 0 {name=p4 lab=bp}
 C {opin.sym} -300 -320 0 0 {name=p5 lab=dh}
 C {opin.sym} -300 -300 0 0 {name=p6 lab=pe}
-C {opin.sym} -300 -280 0 0 {name=p7 lab=stb}
-C {opin.sym} -300 -260 0 0 {name=p8 lab=ckr}
-C {iopin.sym} -300 -240 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -300 -220 0 0 {name=p10 lab=vss}
+C {opin.sym} -300 -280 0 0 {name=p7 lab=peb}
+C {opin.sym} -300 -260 0 0 {name=p8 lab=stb}
+C {opin.sym} -300 -240 0 0 {name=p9 lab=stbb}
+C {opin.sym} -300 -220 0 0 {name=p10 lab=stbd}
+C {opin.sym} -300 -200 0 0 {name=p11 lab=ckr}
+C {opin.sym} -300 -180 0 0 {name=p12 lab=ckrb}
+C {iopin.sym} -300 -160 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -300 -140 0 0 {name=p14 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=a1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
@@ -200,13 +204,13 @@ C {lab_pin.sym} 640 960 0 0 {name=l142 lab=h2}
 C {lab_pin.sym} 680 990 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 680 960 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 960 0 0 {name=MP13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 990 0 1 {name=l145 lab=ckr}
+C {lab_pin.sym} 900 990 0 1 {name=l145 lab=r1}
 C {lab_pin.sym} 860 960 0 0 {name=l146 lab=a1}
 C {lab_pin.sym} 900 930 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 900 960 0 1 {name=l148 lab=vdd}
-T {retiming clock of the seven flops} 820 1020 0 0 0.15 0.15 {}
+T {retiming clock, first stage keeps the 6 um load on a1 so the phases do not move} 820 1020 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 960 0 0 {name=MN13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 930 0 1 {name=l149 lab=ckr}
+C {lab_pin.sym} 1120 930 0 1 {name=l149 lab=r1}
 C {lab_pin.sym} 1080 960 0 0 {name=l150 lab=a1}
 C {lab_pin.sym} 1120 990 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1120 960 0 1 {name=l152 lab=vss}
@@ -266,7 +270,7 @@ C {lab_pin.sym} 20 1470 0 1 {name=l193 lab=stb}
 C {lab_pin.sym} -20 1440 0 0 {name=l194 lab=e5}
 C {lab_pin.sym} 20 1410 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 20 1440 0 1 {name=l196 lab=vdd}
-T {seven latch strobes} -60 1500 0 0 0.15 0.15 {}
+T {strobe, into the shared stbb inverter} -60 1500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 1440 0 0 {name=MN19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1410 0 1 {name=l197 lab=stb}
 C {lab_pin.sym} 200 1440 0 0 {name=l198 lab=e5}
@@ -293,3 +297,85 @@ C {lab_pin.sym} 1540 1470 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=C16 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1650 0 1 {name=l213 lab=ckr}
 C {lab_pin.sym} 0 1710 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MP24 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l215 lab=r2}
+C {lab_pin.sym} -20 1920 0 0 {name=l216 lab=r1}
+C {lab_pin.sym} 20 1890 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 20 1920 0 1 {name=l218 lab=vdd}
+T {weak stage sets the loop delay, DAC current 0.57 ns after clk falls at tt and 0.88 ns at ss_cold} -60 1980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1920 0 0 {name=MN24 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1890 0 1 {name=l219 lab=r2}
+C {lab_pin.sym} 200 1920 0 0 {name=l220 lab=r1}
+C {lab_pin.sym} 240 1950 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 240 1920 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1920 0 0 {name=MP25 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1950 0 1 {name=l223 lab=ckr}
+C {lab_pin.sym} 420 1920 0 0 {name=l224 lab=r2}
+C {lab_pin.sym} 460 1890 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 460 1920 0 1 {name=l226 lab=vdd}
+T {seven 2 um latch clock gates and the ckrb inverter} 380 1980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1920 0 0 {name=MN25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1890 0 1 {name=l227 lab=ckr}
+C {lab_pin.sym} 640 1920 0 0 {name=l228 lab=r2}
+C {lab_pin.sym} 680 1950 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 680 1920 0 1 {name=l230 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1920 0 0 {name=MP26 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 1950 0 1 {name=l231 lab=ckrb}
+C {lab_pin.sym} 860 1920 0 0 {name=l232 lab=ckr}
+C {lab_pin.sym} 900 1890 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 900 1920 0 1 {name=l234 lab=vdd}
+T {seven 1 um latch clock gates, rises 50 ps after ckr falls} 820 1980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1920 0 0 {name=MN26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1890 0 1 {name=l235 lab=ckrb}
+C {lab_pin.sym} 1080 1920 0 0 {name=l236 lab=ckr}
+C {lab_pin.sym} 1120 1950 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 1120 1920 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1920 0 0 {name=MP27 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 1950 0 1 {name=l239 lab=peb}
+C {lab_pin.sym} 1300 1920 0 0 {name=l240 lab=pe}
+C {lab_pin.sym} 1340 1890 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 1340 1920 0 1 {name=l242 lab=vdd}
+T {preamplifier reset for seven comparators, 7 x 1u/0.5u} 1260 1980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1920 0 0 {name=MN27 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 1890 0 1 {name=l243 lab=peb}
+C {lab_pin.sym} 1520 1920 0 0 {name=l244 lab=pe}
+C {lab_pin.sym} 1560 1950 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 1560 1920 0 1 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MP28 l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2190 0 1 {name=l247 lab=stbb}
+C {lab_pin.sym} -20 2160 0 0 {name=l248 lab=stb}
+C {lab_pin.sym} 20 2130 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 20 2160 0 1 {name=l250 lab=vdd}
+T {inverted strobe for seven comparators, 7 x 2u/1u, so stb keeps its load} -60 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2160 0 0 {name=MN28 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2130 0 1 {name=l251 lab=stbb}
+C {lab_pin.sym} 200 2160 0 0 {name=l252 lab=stb}
+C {lab_pin.sym} 240 2190 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 240 2160 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2160 0 0 {name=MP29 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2190 0 1 {name=l255 lab=stbd}
+C {lab_pin.sym} 420 2160 0 0 {name=l256 lab=stbb}
+C {lab_pin.sym} 460 2130 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 460 2160 0 1 {name=l258 lab=vdd}
+T {second latch stage tail one gate after stbb, 7 x 1u/0.5u} 380 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2160 0 0 {name=MN29 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2130 0 1 {name=l259 lab=stbd}
+C {lab_pin.sym} 640 2160 0 0 {name=l260 lab=stbb}
+C {lab_pin.sym} 680 2190 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 680 2160 0 1 {name=l262 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 880 2160 0 0 {name=C17 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 880 2130 0 1 {name=l263 lab=ckrb}
+C {lab_pin.sym} 880 2190 0 1 {name=l264 lab=vss}
+T {wire to seven dac units} 820 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 2160 0 0 {name=C18 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 2130 0 1 {name=l265 lab=stbb}
+C {lab_pin.sym} 1100 2190 0 1 {name=l266 lab=vss}
+T {wire along the seven comparators} 1040 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 2160 0 0 {name=C19 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1320 2130 0 1 {name=l267 lab=stbd}
+C {lab_pin.sym} 1320 2190 0 1 {name=l268 lab=vss}
+T {wire along the seven comparators} 1260 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1540 2160 0 0 {name=C20 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1540 2130 0 1 {name=l269 lab=peb}
+C {lab_pin.sym} 1540 2190 0 1 {name=l270 lab=vss}
+T {wire along the seven comparators} 1480 2220 0 0 0.15 0.15 {}

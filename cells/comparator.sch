@@ -9,11 +9,13 @@ C {ipin.sym} -300 -380 0 0 {name=p2 lab=yn}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=tp}
 C {ipin.sym} -300 -340 0 0 {name=p4 lab=tn}
 C {ipin.sym} -300 -320 0 0 {name=p5 lab=pe}
-C {ipin.sym} -300 -300 0 0 {name=p6 lab=stb}
-C {ipin.sym} -300 -280 0 0 {name=p7 lab=vbp}
-C {opin.sym} -300 -260 0 0 {name=p8 lab=d}
-C {iopin.sym} -300 -240 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -300 -220 0 0 {name=p10 lab=vss}
+C {ipin.sym} -300 -300 0 0 {name=p6 lab=peb}
+C {ipin.sym} -300 -280 0 0 {name=p7 lab=stbb}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=stbd}
+C {ipin.sym} -300 -240 0 0 {name=p9 lab=vbp}
+C {opin.sym} -300 -220 0 0 {name=p10 lab=d}
+C {iopin.sym} -300 -200 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -300 -180 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=sy}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
@@ -55,23 +57,12 @@ T {40 kohm: output at 0.4 v, gain about 2.7} 1260 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1540 0 0 0 {name=R2 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540 -30 0 1 {name=l27 lab=ob}
 C {lab_pin.sym} 1540 30 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MP20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l29 lab=rst}
-C {lab_pin.sym} -20 240 0 0 {name=l30 lab=pe}
-C {lab_pin.sym} 20 210 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 20 240 0 1 {name=l32 lab=vdd}
-T {preamplifier reset until pe} -60 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 240 0 0 {name=MN20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 210 0 1 {name=l33 lab=rst}
-C {lab_pin.sym} 200 240 0 0 {name=l34 lab=pe}
-C {lab_pin.sym} 240 270 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 240 240 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 240 0 0 {name=MN21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 210 0 1 {name=l37 lab=oa}
-C {lab_pin.sym} 420 240 0 0 {name=l38 lab=rst}
+C {lab_pin.sym} 420 240 0 0 {name=l38 lab=peb}
 C {lab_pin.sym} 460 270 0 1 {name=l39 lab=ob}
 C {lab_pin.sym} 460 240 0 1 {name=l40 lab=vss}
-T {clears the last threshold step} 380 300 0 0 0.15 0.15 {}
+T {reset until pe rises, clears the last threshold step} 380 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 240 0 0 {name=MP21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 270 0 1 {name=l41 lab=oa}
 C {lab_pin.sym} 640 240 0 0 {name=l42 lab=pe}
@@ -104,7 +95,7 @@ C {lab_pin.sym} 0 450 0 1 {name=l59 lab=ub}
 C {lab_pin.sym} 0 510 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 480 0 0 {name=MN33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 450 0 1 {name=l61 lab=ua}
-C {lab_pin.sym} 200 480 0 0 {name=l62 lab=rst}
+C {lab_pin.sym} 200 480 0 0 {name=l62 lab=peb}
 C {lab_pin.sym} 240 510 0 1 {name=l63 lab=ub}
 C {lab_pin.sym} 240 480 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 480 0 0 {name=MP33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -112,27 +103,6 @@ C {lab_pin.sym} 460 510 0 1 {name=l65 lab=ua}
 C {lab_pin.sym} 420 480 0 0 {name=l66 lab=pe}
 C {lab_pin.sym} 460 450 0 1 {name=l67 lab=ub}
 C {lab_pin.sym} 460 480 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 480 0 0 {name=MP7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 510 0 1 {name=l69 lab=stbb}
-C {lab_pin.sym} 640 480 0 0 {name=l70 lab=stb}
-C {lab_pin.sym} 680 450 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 680 480 0 1 {name=l72 lab=vdd}
-T {local strobe phases} 600 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 480 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 450 0 1 {name=l73 lab=stbb}
-C {lab_pin.sym} 860 480 0 0 {name=l74 lab=stb}
-C {lab_pin.sym} 900 510 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 900 480 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 480 0 0 {name=MP22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 510 0 1 {name=l77 lab=stbd}
-C {lab_pin.sym} 1080 480 0 0 {name=l78 lab=stbb}
-C {lab_pin.sym} 1120 450 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 1120 480 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 480 0 0 {name=MN22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 450 0 1 {name=l81 lab=stbd}
-C {lab_pin.sym} 1300 480 0 0 {name=l82 lab=stbb}
-C {lab_pin.sym} 1340 510 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1340 480 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 480 0 0 {name=MP8 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 510 0 1 {name=l85 lab=lt}
 C {lab_pin.sym} 1520 480 0 0 {name=l86 lab=stbb}
@@ -265,7 +235,7 @@ C {lab_pin.sym} 1560 1230 0 1 {name=l181 lab=d}
 C {lab_pin.sym} 1520 1200 0 0 {name=l182 lab=qb}
 C {lab_pin.sym} 1560 1170 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 1560 1200 0 1 {name=l184 lab=vdd}
-T {drives the retiming flop} 1480 1260 0 0 0.15 0.15 {}
+T {drives the retiming latch} 1480 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MN19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l185 lab=d}
 C {lab_pin.sym} -20 1440 0 0 {name=l186 lab=qb}

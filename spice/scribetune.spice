@@ -12,7 +12,7 @@
 + d6 d5 d4 d3 d2 d1 d0 code3 code2 code1 code0 done range vdd vss
 
 xbias vdd vss vbn vbp vbnc vbpc bias_gen
-xclk clk ph1 ph2 bp dh pe stb ckr vdd vss clkgen
+xclk clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd vss clkgen
 
 * loop filter; hold keeps both integrators reset until the search is done
 xint1 inp inn vg1p vg1n x1p x1n vcm ph1 ph2 code3 code2 code1 code0 mode hold vbn vbp vbnc vbpc vdd vss integ1
@@ -20,9 +20,9 @@ xint2 x1p x1n vg2p vg2n x2p x2n vcm ph1 ph2 code3 code2 code1 code0 mode hold vb
 
 * quantizer decides c6..c0 at the rising edge; the DAC retimes them into d6..d0 on the falling edge
 xquant inp inn x1p x1n x2p x2n d6 d5 d4 d3 d2 d1 d0 c6 c5 c4 c3 c2 c1 c0
-+ vrefp vrefn vcm ph1 ph2 bp dh pe stb vbp vdd vss quantizer
++ vrefp vrefn vcm ph1 ph2 bp dh pe peb stbb stbd vbp vdd vss quantizer
 * a high unit pulls current out of vg1p, so the feedback subtracts
-xdac c6 c5 c4 c3 c2 c1 c0 vg1n vg1p d6 d5 d4 d3 d2 d1 d0 vrefp vrefn ckr vdd vss dac
+xdac c6 c5 c4 c3 c2 c1 c0 vg1n vg1p d6 d5 d4 d3 d2 d1 d0 vrefp vrefn ckr ckrb vdd vss dac
 
 xmaster clk mode code3 code2 code1 code0 m_reset m_int m_cmp cmp ph1 ph2 vrefp vrefn vcm vbn vbp vbnc vbpc vdd vss master
 
