@@ -21,6 +21,7 @@ STEP = 0.16
 EDGE = 100e-12
 RAMP = 5e-9
 COSIM = ROOT / "build" / "verilator" / "tune_sar.so"
+GATE_LINES = [f"{kind}{bit}" for kind in ("gf", "tf", "gs", "ts") for bit in (3, 2, 1, 0)] + ["gsf", "tsf"]
 
 
 class BenchError(Exception):
@@ -95,7 +96,8 @@ def search_deck(env, netlist, mode, period, cycles):
     lines = [f"rc_tune trim search, {mode} mode"] + common_lines(env, netlist, period, fast) + [
         f".include {ROOT / 'spice' / 'master.spice'}",
         f"vrst rstn 0 pwl(0 0 {release} 0 {release + EDGE} {vdd})",
-        "xm clk mode b3 b2 b1 b0 m_reset m_int m_cmp cmp ph1 ph2 vrefp vrefn vcm vbn vbp vbnc vbpc vdd 0 master",
+        netlist.instance("decoder", "code_decoder", {net: net for net in ["b3", "b2", "b1", "b0", "mode"] + GATE_LINES}),
+        f"xm clk {' '.join(GATE_LINES)} m_reset m_int m_cmp cmp ph1 ph2 vrefp vrefn vcm vbn vbp vbnc vbpc vdd 0 master",
         "* tune_sar, bridged at its pins",
         f".model tobits adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
         f".model tolevels dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
@@ -137,9 +139,11 @@ def slave_deck(env, netlist, mode, period, code):
     ]
     for k, value in enumerate((code, NOMINAL_CODE), start=1):
         bits = {f"b{b}": ("hi" if (value >> b) & 1 else "0") for b in range(4)}
-        array = dict(bits, mode="mode", rst="hold")
+        gates = {net: f"{net}_{k}" for net in GATE_LINES}
+        array = dict(gates, rst="hold")
         lines += [
             f"* slave {k} at code {value}",
+            netlist.instance(f"decoder{k}", "code_decoder", dict(bits, mode="mode", **gates)),
             netlist.instance(f"r{k}p", "rin", {"in": "inp", "out": f"vg{k}p"}),
             netlist.instance(f"r{k}n", "rin", {"in": "inn", "out": f"vg{k}n"}),
             netlist.instance(f"ota{k}", "ota1", {

@@ -6,14 +6,26 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=top}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=bot}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=b3}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=b2}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=b1}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=b0}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=mode}
-C {ipin.sym} -400 -260 0 0 {name=p8 lab=rst}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=gf3}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=gf2}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=gf1}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=gf0}
+C {ipin.sym} -400 -280 0 0 {name=p7 lab=tf3}
+C {ipin.sym} -400 -260 0 0 {name=p8 lab=tf2}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=tf1}
+C {ipin.sym} -400 -220 0 0 {name=p10 lab=tf0}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=gs3}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=gs2}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=gs1}
+C {ipin.sym} -400 -140 0 0 {name=p14 lab=gs0}
+C {ipin.sym} -400 -120 0 0 {name=p15 lab=ts3}
+C {ipin.sym} -400 -100 0 0 {name=p16 lab=ts2}
+C {ipin.sym} -400 -80 0 0 {name=p17 lab=ts1}
+C {ipin.sym} -400 -60 0 0 {name=p18 lab=ts0}
+C {ipin.sym} -400 -40 0 0 {name=p19 lab=gsf}
+C {ipin.sym} -400 -20 0 0 {name=p20 lab=tsf}
+C {ipin.sym} -400 0 0 0 {name=p21 lab=rst}
+C {iopin.sym} -400 20 0 0 {name=p22 lab=vss}
 T {1.25 pF at code 6 (27 units), 21 + code units in fast mode, x4 in slow mode} 0 -520 0 0 0.3 0.3 {}
 T {cmim plus (top plate) faces the switch side, so the larger bottom-plate load sits on the driven top net} 0 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
@@ -482,7 +494,7 @@ C {lab_pin.sym} 4820 510 0 1 {name=l303 lab=bot}
 C {lab_pin.sym} 4820 480 0 1 {name=l304 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 640 0 0 {name=MSF l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 610 0 1 {name=l305 lab=sf}
-C {lab_pin.sym} 4780 640 0 0 {name=l306 lab=slow}
+C {lab_pin.sym} 4780 640 0 0 {name=l306 lab=gsf}
 C {lab_pin.sym} 4820 670 0 1 {name=l307 lab=bot}
 C {lab_pin.sym} 4820 640 0 1 {name=l308 lab=vss}
 T {slow fixed: 2.9 pF, ron*c 200 ps of 50 ns at ss_cold} 4880 620 0 0 0.2 0.2 {}
@@ -510,28 +522,28 @@ C {lab_pin.sym} 4820 1280 0 1 {name=l324 lab=vss}
 T {off ties: an off branch's switch node is held at top, so it never falls below bot and turns its switch on} 4840 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1440 0 0 {name=MTF0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 1410 0 1 {name=l325 lab=f0}
-C {lab_pin.sym} 4780 1440 0 0 {name=l326 lab=b0n}
+C {lab_pin.sym} 4780 1440 0 0 {name=l326 lab=tf0}
 C {lab_pin.sym} 4820 1470 0 1 {name=l327 lab=top}
 C {lab_pin.sym} 4820 1440 0 1 {name=l328 lab=vss}
 T {tie: minimum device, only holds dc} 4880 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1600 0 0 {name=MTF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 1570 0 1 {name=l329 lab=f1}
-C {lab_pin.sym} 4780 1600 0 0 {name=l330 lab=b1n}
+C {lab_pin.sym} 4780 1600 0 0 {name=l330 lab=tf1}
 C {lab_pin.sym} 4820 1630 0 1 {name=l331 lab=top}
 C {lab_pin.sym} 4820 1600 0 1 {name=l332 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1760 0 0 {name=MTF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 1730 0 1 {name=l333 lab=f2}
-C {lab_pin.sym} 4780 1760 0 0 {name=l334 lab=b2n}
+C {lab_pin.sym} 4780 1760 0 0 {name=l334 lab=tf2}
 C {lab_pin.sym} 4820 1790 0 1 {name=l335 lab=top}
 C {lab_pin.sym} 4820 1760 0 1 {name=l336 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1920 0 0 {name=MTF3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 1890 0 1 {name=l337 lab=f3}
-C {lab_pin.sym} 4780 1920 0 0 {name=l338 lab=b3n}
+C {lab_pin.sym} 4780 1920 0 0 {name=l338 lab=tf3}
 C {lab_pin.sym} 4820 1950 0 1 {name=l339 lab=top}
 C {lab_pin.sym} 4820 1920 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 2080 0 0 {name=MTSF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 2050 0 1 {name=l341 lab=sf}
-C {lab_pin.sym} 4780 2080 0 0 {name=l342 lab=mode}
+C {lab_pin.sym} 4780 2080 0 0 {name=l342 lab=tsf}
 C {lab_pin.sym} 4820 2110 0 1 {name=l343 lab=top}
 C {lab_pin.sym} 4820 2080 0 1 {name=l344 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 2240 0 0 {name=MTS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -560,219 +572,6 @@ C {lab_pin.sym} 4780 2880 0 0 {name=l362 lab=rst}
 C {lab_pin.sym} 4820 2910 0 1 {name=l363 lab=bot}
 C {lab_pin.sym} 4820 2880 0 1 {name=l364 lab=vss}
 T {reset: about 500 ohm at ss_cold, the full slow array settles within a quarter clock} 4880 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MIMp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 30 0 1 {name=l365 lab=slow}
-C {lab_pin.sym} 5580 0 0 0 {name=l366 lab=mode}
-C {lab_pin.sym} 5620 -30 0 1 {name=l367 lab=vdd}
-C {lab_pin.sym} 5620 0 0 1 {name=l368 lab=vdd}
-T {slow is the inverted mode pin} 5680 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 160 0 0 {name=MIMn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 130 0 1 {name=l369 lab=slow}
-C {lab_pin.sym} 5580 160 0 0 {name=l370 lab=mode}
-C {lab_pin.sym} 5620 190 0 1 {name=l371 lab=vss}
-C {lab_pin.sym} 5620 160 0 1 {name=l372 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 320 0 0 {name=MIB0p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 350 0 1 {name=l373 lab=b0n}
-C {lab_pin.sym} 5580 320 0 0 {name=l374 lab=b0}
-C {lab_pin.sym} 5620 290 0 1 {name=l375 lab=vdd}
-C {lab_pin.sym} 5620 320 0 1 {name=l376 lab=vdd}
-T {local code buffers} 5680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 480 0 0 {name=MIB0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 450 0 1 {name=l377 lab=b0n}
-C {lab_pin.sym} 5580 480 0 0 {name=l378 lab=b0}
-C {lab_pin.sym} 5620 510 0 1 {name=l379 lab=vss}
-C {lab_pin.sym} 5620 480 0 1 {name=l380 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 640 0 0 {name=MIF0p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 670 0 1 {name=l381 lab=gf0}
-C {lab_pin.sym} 5580 640 0 0 {name=l382 lab=b0n}
-C {lab_pin.sym} 5620 610 0 1 {name=l383 lab=vdd}
-C {lab_pin.sym} 5620 640 0 1 {name=l384 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 800 0 0 {name=MIF0n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 770 0 1 {name=l385 lab=gf0}
-C {lab_pin.sym} 5580 800 0 0 {name=l386 lab=b0n}
-C {lab_pin.sym} 5620 830 0 1 {name=l387 lab=vss}
-C {lab_pin.sym} 5620 800 0 1 {name=l388 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 960 0 0 {name=MNS0pa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 990 0 1 {name=l389 lab=NS0_x}
-C {lab_pin.sym} 5580 960 0 0 {name=l390 lab=b0n}
-C {lab_pin.sym} 5620 930 0 1 {name=l391 lab=vdd}
-C {lab_pin.sym} 5620 960 0 1 {name=l392 lab=vdd}
-T {slow bit gate: bit and not mode} 5680 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1120 0 0 {name=MNS0pb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 1150 0 1 {name=l393 lab=gs0}
-C {lab_pin.sym} 5580 1120 0 0 {name=l394 lab=mode}
-C {lab_pin.sym} 5620 1090 0 1 {name=l395 lab=NS0_x}
-C {lab_pin.sym} 5620 1120 0 1 {name=l396 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1280 0 0 {name=MNS0na l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1250 0 1 {name=l397 lab=gs0}
-C {lab_pin.sym} 5580 1280 0 0 {name=l398 lab=b0n}
-C {lab_pin.sym} 5620 1310 0 1 {name=l399 lab=vss}
-C {lab_pin.sym} 5620 1280 0 1 {name=l400 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1440 0 0 {name=MNS0nb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1410 0 1 {name=l401 lab=gs0}
-C {lab_pin.sym} 5580 1440 0 0 {name=l402 lab=mode}
-C {lab_pin.sym} 5620 1470 0 1 {name=l403 lab=vss}
-C {lab_pin.sym} 5620 1440 0 1 {name=l404 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1600 0 0 {name=MIT0p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 1630 0 1 {name=l405 lab=ts0}
-C {lab_pin.sym} 5580 1600 0 0 {name=l406 lab=gs0}
-C {lab_pin.sym} 5620 1570 0 1 {name=l407 lab=vdd}
-C {lab_pin.sym} 5620 1600 0 1 {name=l408 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1760 0 0 {name=MIT0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1730 0 1 {name=l409 lab=ts0}
-C {lab_pin.sym} 5580 1760 0 0 {name=l410 lab=gs0}
-C {lab_pin.sym} 5620 1790 0 1 {name=l411 lab=vss}
-C {lab_pin.sym} 5620 1760 0 1 {name=l412 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1920 0 0 {name=MIB1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 1950 0 1 {name=l413 lab=b1n}
-C {lab_pin.sym} 5580 1920 0 0 {name=l414 lab=b1}
-C {lab_pin.sym} 5620 1890 0 1 {name=l415 lab=vdd}
-C {lab_pin.sym} 5620 1920 0 1 {name=l416 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2080 0 0 {name=MIB1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 2050 0 1 {name=l417 lab=b1n}
-C {lab_pin.sym} 5580 2080 0 0 {name=l418 lab=b1}
-C {lab_pin.sym} 5620 2110 0 1 {name=l419 lab=vss}
-C {lab_pin.sym} 5620 2080 0 1 {name=l420 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2240 0 0 {name=MIF1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 2270 0 1 {name=l421 lab=gf1}
-C {lab_pin.sym} 5580 2240 0 0 {name=l422 lab=b1n}
-C {lab_pin.sym} 5620 2210 0 1 {name=l423 lab=vdd}
-C {lab_pin.sym} 5620 2240 0 1 {name=l424 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2400 0 0 {name=MIF1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 2370 0 1 {name=l425 lab=gf1}
-C {lab_pin.sym} 5580 2400 0 0 {name=l426 lab=b1n}
-C {lab_pin.sym} 5620 2430 0 1 {name=l427 lab=vss}
-C {lab_pin.sym} 5620 2400 0 1 {name=l428 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2560 0 0 {name=MNS1pa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 2590 0 1 {name=l429 lab=NS1_x}
-C {lab_pin.sym} 5580 2560 0 0 {name=l430 lab=b1n}
-C {lab_pin.sym} 5620 2530 0 1 {name=l431 lab=vdd}
-C {lab_pin.sym} 5620 2560 0 1 {name=l432 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2720 0 0 {name=MNS1pb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 2750 0 1 {name=l433 lab=gs1}
-C {lab_pin.sym} 5580 2720 0 0 {name=l434 lab=mode}
-C {lab_pin.sym} 5620 2690 0 1 {name=l435 lab=NS1_x}
-C {lab_pin.sym} 5620 2720 0 1 {name=l436 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2880 0 0 {name=MNS1na l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 2850 0 1 {name=l437 lab=gs1}
-C {lab_pin.sym} 5580 2880 0 0 {name=l438 lab=b1n}
-C {lab_pin.sym} 5620 2910 0 1 {name=l439 lab=vss}
-C {lab_pin.sym} 5620 2880 0 1 {name=l440 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 0 0 0 {name=MNS1nb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 -30 0 1 {name=l441 lab=gs1}
-C {lab_pin.sym} 5980 0 0 0 {name=l442 lab=mode}
-C {lab_pin.sym} 6020 30 0 1 {name=l443 lab=vss}
-C {lab_pin.sym} 6020 0 0 1 {name=l444 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 160 0 0 {name=MIT1p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 190 0 1 {name=l445 lab=ts1}
-C {lab_pin.sym} 5980 160 0 0 {name=l446 lab=gs1}
-C {lab_pin.sym} 6020 130 0 1 {name=l447 lab=vdd}
-C {lab_pin.sym} 6020 160 0 1 {name=l448 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 320 0 0 {name=MIT1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 290 0 1 {name=l449 lab=ts1}
-C {lab_pin.sym} 5980 320 0 0 {name=l450 lab=gs1}
-C {lab_pin.sym} 6020 350 0 1 {name=l451 lab=vss}
-C {lab_pin.sym} 6020 320 0 1 {name=l452 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 480 0 0 {name=MIB2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 510 0 1 {name=l453 lab=b2n}
-C {lab_pin.sym} 5980 480 0 0 {name=l454 lab=b2}
-C {lab_pin.sym} 6020 450 0 1 {name=l455 lab=vdd}
-C {lab_pin.sym} 6020 480 0 1 {name=l456 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 640 0 0 {name=MIB2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 610 0 1 {name=l457 lab=b2n}
-C {lab_pin.sym} 5980 640 0 0 {name=l458 lab=b2}
-C {lab_pin.sym} 6020 670 0 1 {name=l459 lab=vss}
-C {lab_pin.sym} 6020 640 0 1 {name=l460 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 800 0 0 {name=MIF2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 830 0 1 {name=l461 lab=gf2}
-C {lab_pin.sym} 5980 800 0 0 {name=l462 lab=b2n}
-C {lab_pin.sym} 6020 770 0 1 {name=l463 lab=vdd}
-C {lab_pin.sym} 6020 800 0 1 {name=l464 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 960 0 0 {name=MIF2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 930 0 1 {name=l465 lab=gf2}
-C {lab_pin.sym} 5980 960 0 0 {name=l466 lab=b2n}
-C {lab_pin.sym} 6020 990 0 1 {name=l467 lab=vss}
-C {lab_pin.sym} 6020 960 0 1 {name=l468 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1120 0 0 {name=MNS2pa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 1150 0 1 {name=l469 lab=NS2_x}
-C {lab_pin.sym} 5980 1120 0 0 {name=l470 lab=b2n}
-C {lab_pin.sym} 6020 1090 0 1 {name=l471 lab=vdd}
-C {lab_pin.sym} 6020 1120 0 1 {name=l472 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1280 0 0 {name=MNS2pb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 1310 0 1 {name=l473 lab=gs2}
-C {lab_pin.sym} 5980 1280 0 0 {name=l474 lab=mode}
-C {lab_pin.sym} 6020 1250 0 1 {name=l475 lab=NS2_x}
-C {lab_pin.sym} 6020 1280 0 1 {name=l476 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1440 0 0 {name=MNS2na l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 1410 0 1 {name=l477 lab=gs2}
-C {lab_pin.sym} 5980 1440 0 0 {name=l478 lab=b2n}
-C {lab_pin.sym} 6020 1470 0 1 {name=l479 lab=vss}
-C {lab_pin.sym} 6020 1440 0 1 {name=l480 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1600 0 0 {name=MNS2nb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 1570 0 1 {name=l481 lab=gs2}
-C {lab_pin.sym} 5980 1600 0 0 {name=l482 lab=mode}
-C {lab_pin.sym} 6020 1630 0 1 {name=l483 lab=vss}
-C {lab_pin.sym} 6020 1600 0 1 {name=l484 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1760 0 0 {name=MIT2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 1790 0 1 {name=l485 lab=ts2}
-C {lab_pin.sym} 5980 1760 0 0 {name=l486 lab=gs2}
-C {lab_pin.sym} 6020 1730 0 1 {name=l487 lab=vdd}
-C {lab_pin.sym} 6020 1760 0 1 {name=l488 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1920 0 0 {name=MIT2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 1890 0 1 {name=l489 lab=ts2}
-C {lab_pin.sym} 5980 1920 0 0 {name=l490 lab=gs2}
-C {lab_pin.sym} 6020 1950 0 1 {name=l491 lab=vss}
-C {lab_pin.sym} 6020 1920 0 1 {name=l492 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 2080 0 0 {name=MIB3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 2110 0 1 {name=l493 lab=b3n}
-C {lab_pin.sym} 5980 2080 0 0 {name=l494 lab=b3}
-C {lab_pin.sym} 6020 2050 0 1 {name=l495 lab=vdd}
-C {lab_pin.sym} 6020 2080 0 1 {name=l496 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 2240 0 0 {name=MIB3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 2210 0 1 {name=l497 lab=b3n}
-C {lab_pin.sym} 5980 2240 0 0 {name=l498 lab=b3}
-C {lab_pin.sym} 6020 2270 0 1 {name=l499 lab=vss}
-C {lab_pin.sym} 6020 2240 0 1 {name=l500 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 2400 0 0 {name=MIF3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 2430 0 1 {name=l501 lab=gf3}
-C {lab_pin.sym} 5980 2400 0 0 {name=l502 lab=b3n}
-C {lab_pin.sym} 6020 2370 0 1 {name=l503 lab=vdd}
-C {lab_pin.sym} 6020 2400 0 1 {name=l504 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 2560 0 0 {name=MIF3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 2530 0 1 {name=l505 lab=gf3}
-C {lab_pin.sym} 5980 2560 0 0 {name=l506 lab=b3n}
-C {lab_pin.sym} 6020 2590 0 1 {name=l507 lab=vss}
-C {lab_pin.sym} 6020 2560 0 1 {name=l508 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 2720 0 0 {name=MNS3pa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 2750 0 1 {name=l509 lab=NS3_x}
-C {lab_pin.sym} 5980 2720 0 0 {name=l510 lab=b3n}
-C {lab_pin.sym} 6020 2690 0 1 {name=l511 lab=vdd}
-C {lab_pin.sym} 6020 2720 0 1 {name=l512 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 2880 0 0 {name=MNS3pb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 2910 0 1 {name=l513 lab=gs3}
-C {lab_pin.sym} 5980 2880 0 0 {name=l514 lab=mode}
-C {lab_pin.sym} 6020 2850 0 1 {name=l515 lab=NS3_x}
-C {lab_pin.sym} 6020 2880 0 1 {name=l516 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 0 0 0 {name=MNS3na l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6420 -30 0 1 {name=l517 lab=gs3}
-C {lab_pin.sym} 6380 0 0 0 {name=l518 lab=b3n}
-C {lab_pin.sym} 6420 30 0 1 {name=l519 lab=vss}
-C {lab_pin.sym} 6420 0 0 1 {name=l520 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 160 0 0 {name=MNS3nb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6420 130 0 1 {name=l521 lab=gs3}
-C {lab_pin.sym} 6380 160 0 0 {name=l522 lab=mode}
-C {lab_pin.sym} 6420 190 0 1 {name=l523 lab=vss}
-C {lab_pin.sym} 6420 160 0 1 {name=l524 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 320 0 0 {name=MIT3p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6420 350 0 1 {name=l525 lab=ts3}
-C {lab_pin.sym} 6380 320 0 0 {name=l526 lab=gs3}
-C {lab_pin.sym} 6420 290 0 1 {name=l527 lab=vdd}
-C {lab_pin.sym} 6420 320 0 1 {name=l528 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 480 0 0 {name=MIT3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6420 450 0 1 {name=l529 lab=ts3}
-C {lab_pin.sym} 6380 480 0 0 {name=l530 lab=gs3}
-C {lab_pin.sym} 6420 510 0 1 {name=l531 lab=vss}
-C {lab_pin.sym} 6420 480 0 1 {name=l532 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 6800 0 0 0 {name=CPT model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 6800 -30 0 0 {name=l533 lab=top}
 C {lab_pin.sym} 6800 30 0 0 {name=l534 lab=vss}

@@ -14,9 +14,14 @@
 xbias vdd vss vbn vbp vbnc vbpc bias_gen
 xclk clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd vss clkgen
 
+* gate lines of every capacitor array, one decoder for all six
+xdec code3 code2 code1 code0 mode gf3 gf2 gf1 gf0 tf3 tf2 tf1 tf0 gs3 gs2 gs1 gs0 ts3 ts2 ts1 ts0 gsf tsf vdd vss code_decoder
+
 * loop filter; hold keeps both integrators reset until the search is done
-xint1 inp inn vg1p vg1n x1p x1n vcm ph1 ph2 code3 code2 code1 code0 mode hold vbn vbp vbnc vbpc vdd vss integ1
-xint2 x1p x1n vg2p vg2n x2p x2n vcm ph1 ph2 code3 code2 code1 code0 mode hold vbn vbp vbnc vbpc vdd vss integ2
+xint1 inp inn vg1p vg1n x1p x1n vcm ph1 ph2
++ gf3 gf2 gf1 gf0 tf3 tf2 tf1 tf0 gs3 gs2 gs1 gs0 ts3 ts2 ts1 ts0 gsf tsf hold vbn vbp vbnc vbpc vdd vss integ1
+xint2 x1p x1n vg2p vg2n x2p x2n vcm ph1 ph2
++ gf3 gf2 gf1 gf0 tf3 tf2 tf1 tf0 gs3 gs2 gs1 gs0 ts3 ts2 ts1 ts0 gsf tsf hold vbn vbp vbnc vbpc vdd vss integ2
 
 * quantizer decides c6..c0 at the rising edge; the DAC retimes them into d6..d0 on the falling edge
 xquant inp inn x1p x1n x2p x2n d6 d5 d4 d3 d2 d1 d0 c6 c5 c4 c3 c2 c1 c0
@@ -24,7 +29,8 @@ xquant inp inn x1p x1n x2p x2n d6 d5 d4 d3 d2 d1 d0 c6 c5 c4 c3 c2 c1 c0
 * a high unit pulls current out of vg1p, so the feedback subtracts
 xdac c6 c5 c4 c3 c2 c1 c0 vg1n vg1p d6 d5 d4 d3 d2 d1 d0 vrefp vrefn ckr ckrb vdd vss dac
 
-xmaster clk mode code3 code2 code1 code0 m_reset m_int m_cmp cmp ph1 ph2 vrefp vrefn vcm vbn vbp vbnc vbpc vdd vss master
+xmaster clk gf3 gf2 gf1 gf0 tf3 tf2 tf1 tf0 gs3 gs2 gs1 gs0 ts3 ts2 ts1 ts0 gsf tsf
++ m_reset m_int m_cmp cmp ph1 ph2 vrefp vrefn vcm vbn vbp vbnc vbpc vdd vss master
 
 * tuning logic: in = {cmp, ovr_code, ovr, mode, rst_n, clk}, out = {range, done, hold, m_cmp, m_int, m_reset, code}
 asarin [cmp ovr3 ovr2 ovr1 ovr0 ovr mode rst_n clk] [dcmp dovr3 dovr2 dovr1 dovr0 dovr dmode drstn dclk] sar_in
