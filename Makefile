@@ -9,9 +9,8 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists check test sim loop clean
 
-# runs side by side, so that the long trim searches and the capped whole-modulator
-# runs share the cores from the start
-SIGNOFF_JOBS ?= 16
+# one ngspice run a core, each on one thread
+SIGNOFF_JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists verilator

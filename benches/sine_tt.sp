@@ -2,9 +2,6 @@ sine_tt: whole modulator on transistors, fast mode, -6 dBFS sine
 .include ../spice/scribetune.spice
 .include modulator.spice
 
-* the whole modulator is too large for reltol 1e-4 in a CI run, so it is relaxed here alone
-.option reltol=2e-3 vntol=1e-5 abstol=1e-10
-
 .param period=12.5n duty=0.5 fast=1
 * five cycles in the 512-code record: 781.25 kHz, third harmonic still in band
 .param tone={5/(512*period)}
@@ -14,18 +11,14 @@ vinn inn_s 0 sin({vcm} -0.2 {tone})
 
 * 2.25 cycles to release, 48 for the search, 64 to settle, 512 codes, and margin
 .param stop={632*period}
-.tran {period/100} {stop} 0 {period/50}
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(done) v(code0) v(code1) v(code2) v(code3) v(range)
-+ i(vsup) i(vrefp_src) i(vrefn_src) i(vcm_src)
+.tran {period/100} {stop} 0 {period/4}
 
 * power from the supply and the references over the record
+.save i(vsup) i(vrefp_src) i(vrefn_src) i(vcm_src)
 .meas tran isup avg i(vsup) from={stop-512*period} to={stop}
 .meas tran irefp avg i(vrefp_src) from={stop-512*period} to={stop}
 .meas tran irefn avg i(vrefn_src) from={stop-512*period} to={stop}
 .meas tran icm avg i(vcm_src) from={stop-512*period} to={stop}
 .meas tran power_mw param='-1e3*(isup*vdd + irefp*vrefp + irefn*vrefn + icm*vcm)'
-.control
-run
-wrdata codes.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(done) v(code0) v(code1) v(code2) v(code3) v(range)
-.endc
+.include record.spice
 .end
