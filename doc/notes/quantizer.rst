@@ -5,7 +5,7 @@ The quantizer is a passive switched-capacitor summer, an rppd threshold ladder a
 comparators (``spice/quantizer.spice``). The summer tracks its inputs while the clock is low and
 holds the weighted sum while it is high. Every comparator compares the held sum against a pair of
 ladder taps, and its SR latch keeps the decision until the next strobe. The code is retimed on the
-falling clock edge by the flop in each ``dac_unit`` (``spice/dac.spice``), which switches the
+falling clock edge by the latch in each ``dac_unit`` (``spice/dac.spice``), which switches the
 unit's two 70 kOhm resistors and also drives the direct path in the summer.
 
 Summer
@@ -63,7 +63,8 @@ inverters, keeps the decision through the reset phase.
 Clock phases
 ------------
 
-Delays are measured at tt from the 50 % point of ``clk`` (``quantizer_dc``).
+Delays are measured at tt from the 50 % point of ``clk``, by ``quantizer_dc`` for the phases
+and by a separate deck, not kept in the project, for ``peb``, ``stbb`` and ``stbd``.
 
 ======  ===============================  ==============  ==============
 Output  Function                         After clk rise  After clk fall
@@ -73,18 +74,41 @@ ph2     track, high while clk is low     0.38 ns fall    0.52 ns rise
 ph1     hold, high while clk is high     0.54 ns rise    0.35 ns fall
 dh      direct-path hold                 0.70 ns rise    0.69 ns fall
 pe      preamplifier enable              0.89 ns rise    0.87 ns fall
+peb     preamplifier reset, inverted pe  0.98 ns fall    0.96 ns rise
 stb     latch strobe                     1.84 ns rise    2.05 ns fall
-ckr     retiming clock (buffered clk)                    0.08 ns fall
+stbb    latch tail, inverted stb         1.92 ns fall    2.13 ns rise
+stbd    second latch stage tail          1.95 ns rise    2.17 ns fall
+ckr     retiming clock (buffered clk)                    0.18 ns fall
 ======  ===============================  ==============  ==============
+
+clkgen drives ``peb``, ``stbb`` and ``stbd`` once for all seven comparators, each through an
+inverter seven times the size that every comparator used to carry, so that ``pe`` and ``stb`` see
+the same load as before. The retiming clock passes a weak middle stage that sets the loop delay,
+and ``ckrb`` follows it through one shared inverter.
 
 DAC unit
 --------
 
 When ``q`` is high, ``outp`` is switched to vrefp and ``outn`` to vrefn, so 5.7 uA flows into
-``outp``. The switch resistance at ss_cold is 264 Ohm (PMOS) and 186 Ohm (NMOS). The current
-reaches its 50 % point 0.56 ns after the falling clock edge at tt and 0.87 ns at ss_cold. The
-kit's rppd model puts the body capacitance at the two ends of the resistor, so this delay leaves
-out the distributed delay of the unit.
+``outp``. The code is retimed by one clocked inverter that is open while ``ckr`` is low, with a
+weak keeper (0.2/0.5 um) that it does not have to fight. The comparators' SR latches change only
+after the strobe, 1.6 ns (ff_cold) to 2.7 ns (ss_cold) after the rising edge, and the latch has
+closed 1.4 ns and 2.4 ns before that, so it acts as a falling-edge flop. The switch resistance at
+ss_cold is 264 Ohm (PMOS) and 186 Ohm (NMOS).
+
+The current into ``outp`` reaches its 50 % point 0.57 ns after the falling clock edge at tt and
+0.88 ns at ss_cold (table below, from the same separate deck; ``dac_mismatch`` prints 0.57 ns at
+tt). The kit's rppd model puts the body capacitance at the two ends of the
+resistor, so this delay leaves out the distributed delay of the unit.
+
+=============  =========  =========  =========
+Edge (ps)      tt         ss_cold    ff_cold
+=============  =========  =========  =========
+outp on        571        883        402
+outp off       527        842        353
+outn on        479        754        324
+outn off       526        821        369
+=============  =========  =========  =========
 
 Design notes
 ------------
@@ -147,3 +171,13 @@ Simulation time
    With a 10 ps print step, ngspice also limits the largest time step to 10 ps, and the quantizer
    bench took 22 s a cycle. A 200 ps maximum step halves that. Note also that ``<`` and ``>`` in a
    control section are redirections, so comparisons are written ``lt`` and ``gt``.
+
+Retiming latch keeper
+   The first retiming latch had a 0.5 um keeper, which the clocked inverter had to overpower, and
+   at ss_cold the off edge of the DAC current came out about 150 ps late. The keeper is now
+   0.2/0.5 um and has no clock, and every DAC edge is within 35 ps of the flop it replaced.
+
+Shared strobe lines
+   With 5 fF of wire estimate on ``stb``, the shared ``stbb`` fell 26 ps early at ss_cold. The
+   strobe keeps the 10 fF it had when every comparator inverted it, and each shared line carries
+   its own 10 fF.
