@@ -25,3 +25,63 @@ time points, while the block benches keep the configuration's 1e-4. A 48-period 
 code held at 6 (``ovr``) and +0.5 FS in was made at both settings: 4 of the 48 codes differ, by
 one period's shift of the same pattern, the mean of the last 32 codes is 0.5 FS in both, and the
 relaxed run took 442 s against 1160 s.
+
+Simulation cost of the whole modulator
+--------------------------------------
+
+Device evaluation of the PSP transistors through OSDI is 80 to 90 % of the CPU of a
+whole-modulator run, so the cost of a clock period is the MOS count times the Newton iterations
+of the period. Three changes to the circuit removed 312 of the 1,311 MOS: one ``code_decoder`` at
+the top level in place of a decoder in each of the six arrays (366 to 168 MOS), a single
+clocked-inverter latch in each DAC unit in place of a transmission-gate flop with its own clock
+inverters (30 to 18 MOS a unit), and the strobe and preamplifier reset lines made once in
+``clkgen`` for all seven comparators. The shared strobe drivers make sharper edges, and a period
+now takes about 16 % more Newton iterations (1,180 against 1,019 with the code held at 6), so
+the net saving is smaller than the device count suggests.
+
+The solver settings were tried on the dc_fast deck that ``signoff sim`` writes, run directly in
+ngspice at tt with the code held at 6 (``ovr``) and 48 periods, beside other runs. None of the
+looser settings holds at every corner, so the decks keep the defaults with trtol at 1.
+
+.. list-table:: Solver settings tried, 48 periods with the code held
+   :header-rows: 1
+
+   * - Setting
+     - Result
+   * - trtol 1 (forced by the XSPICE pins of tune_sar), gear, KLU
+     - runs at tt and ss_cold; 1,019 Newton iterations a period before the device cuts
+   * - ``set xtrtol=7``, trap, time points forced every 0.25 ns from 1.25 to 4.25 ns after each
+       clock edge by isolated sources
+     - 3.5 s a period against 6.6 s, but the code pattern at tt spreads over five levels where
+       every gear run keeps three, so trap was dropped
+   * - ``set xtrtol=7``, gear, the same forced time points
+     - 5.1 s a period at tt; stops at ss_cold during start-up (15.9 ns)
+   * - ``set xtrtol=7``, gear, no forced points
+     - 94 time points a period against 204, but stops at 152 ns at tt, 1.75 ns after an edge
+       while the strobe delay chain switches
+   * - ``set xtrtol=7``, backward Euler (maxord 1)
+     - stops at 77 ns at tt
+   * - ``set xtrtol=7``, forced points every 0.5 ns
+     - stops at 252 ns at tt
+   * - ``set xtrtol=4``, gear
+     - 1,144 rejected time points in 32 periods, slower than trtol 1
+   * - chgtol 1e-13, trtol 1
+     - 4,690 time points against 11,282 and 220 s against 395 s; runs at tt, ss_cold and ff_cold
+       with the code held, but stops at ss_hot in the first period, and on the full sine_tt and
+       dc_fast decks at tt after 83 and 33 ns
+   * - chgtol 1e-12
+     - stops at 20 ns at tt
+   * - reltol 5e-3
+     - 266 s against 395 s, same codes for 32 periods; not tried at other corners
+   * - trtol 1 with the forced points
+     - no saving (15,271 time points against 11,282)
+   * - itl4 6 or 25
+     - identical iteration counts, so no step is rejected for want of Newton iterations
+
+Every stop reads "timestep too small" with the step cut to 4e-21 s, and none comes from the XSPICE
+devices: with tune_sar replaced by fixed levels the default trtol of 7 stops the same way, 1.9 ns
+after an edge. Since a larger Newton iteration limit changes nothing, the steps are cut by the
+truncation test, which a large step across the strobe chain leaves with divided differences
+that no smaller step can satisfy. Replacing the kit's cmim or rppd by a plain element moved the
+ss_hot stop of chgtol 1e-13 out of the first 1.2 periods, which points at a trajectory this
+sensitive rather than at one model.
