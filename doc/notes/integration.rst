@@ -40,10 +40,11 @@ now takes about 16 % more Newton iterations (1,180 against 1,019 with the code h
 the net saving is smaller than the device count suggests.
 
 The solver settings were tried on the dc_fast deck that ``signoff sim`` writes, run directly in
-ngspice at tt with the code held at 6 (``ovr``) and 48 periods, beside other runs. None of the
-looser settings holds at every corner, so the decks keep the defaults with trtol at 1.
+ngspice at tt with the code held at 6 (``ovr``), 16 to 48 periods, beside other runs. The trtol
+rows were run on the 1,311-MOS circuit and the chgtol, reltol and itl4 rows on the 999-MOS one.
+None of the looser settings holds at every corner, so the decks keep the defaults with trtol at 1.
 
-.. list-table:: Solver settings tried, 48 periods with the code held
+.. list-table:: Solver settings tried with the code held
    :header-rows: 1
 
    * - Setting
