@@ -24,9 +24,8 @@ First review
      - One common mode of 0.4 V for the input, virtual grounds and OTA outputs, references 0.8 V
        and 0 V. Every switch inside an integrator is NMOS at 0.4 V, DAC and direct-path switches
        sit at the reference rails, summer signal switches are bottom-plate sampled.
-     - Open as one bench: ``switches`` is not built. The DAC switches (264 and 186 Ohm against
-       350 Ohm) are printed by ``dac_mismatch`` at ss_cold, and the array switches were sized for
-       an R_on C of 0.1 % of T at ss_cold in the trim-search design runs.
+     - ``switches`` at ss_cold: every switch class measured inside its cell at its operating
+       voltages against its budget (README, switches).
    * - 2
      - The fixed loop delay is a shorter fraction of the period in slow mode, and too little
        delay is the steep direction (peak NTF gain 10.3).
@@ -45,8 +44,9 @@ First review
      - high
      - Codes 0 and 15 count as a failed search and are retried three times, then done rises with
        range set. The datasheet gives the start-up and mode-change sequence.
-     - Open: ``mode_change`` and the logic bench are not built. ``tune_sar`` retries codes 0
-       and 15 as planned.
+     - ``mode_change`` at tt: with the mode pin set to fast while the clock is still 20 MHz,
+       the search ends on 15, is retried at 80 MHz and finds code 6. The logic bench is not
+       built.
    * - 5
      - The master OTA's offset is integrated through the hold cycle.
      - medium
@@ -60,8 +60,7 @@ First review
      - medium
      - The DC benches run 208 cycles and average 128 codes from done + 32; ``sine_tt`` runs 624
        cycles and takes 512 codes from done + 64. The post script refuses a shorter record.
-     - ``dc_fast``, ``dc_slow``, ``sine_tt`` and the record tests. The benches are written with
-       these lengths, but in CI they time out under their cap (see finding 9).
+     - ``dc_fast``, ``dc_slow``, ``sine_tt`` and the record tests.
    * - 7
      - A 140 kOhm DAC unit misses 0.1 % sigma, and a larger one adds 1.8 ns inside the loop.
      - high
@@ -77,9 +76,11 @@ First review
      - The CPU budget was low for about 1,200 transistors.
      - medium
      - The cost of one clock period is measured and each bench's time is given in the README.
-     - Open. One whole-modulator period costs about 9 s of CPU at tt (about 1,250 MOS), so a DC
-       run takes over 30 minutes and the sine over 90. The runs are capped in CI and their rows
-       stay pending until the circuit simulates faster.
+       One shared code decoder and leaner DAC latches and strobe lines took the circuit from
+       1,311 to 999 MOS. No looser solver setting held at every corner (integration notes).
+     - Partly open. A whole-modulator period costs about 7.6 s of CPU at tt, a whole CI run
+       about 600 CPU-minutes, so CI needs the 8 cores of this machine; the 200 CPU-minutes
+       aimed at is not reached (``sim_cost`` in the pending list).
    * - 10
      - OTA1 cannot hold 50 dB into R2 = 20 kOhm, and the first integrator leaks inside the band.
      - high
