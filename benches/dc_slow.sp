@@ -9,6 +9,6 @@ vinn inn_s 0 {vcm-0.2}
 
 * 2.25 cycles to release, 48 for the search, 32 to settle, 128 codes, and margin
 .param stop={216*period}
-.tran {period/100} {stop} 0 {period/4}
+.tran {period/100} {stop} 0 {period/50}
 .include record.spice
 .end

@@ -11,7 +11,7 @@ vinn inn_s 0 sin({vcm} -0.2 {tone})
 
 * 2.25 cycles to release, 48 for the search, 64 to settle, 512 codes, and margin
 .param stop={632*period}
-.tran {period/100} {stop} 0 {period/4}
+.tran {period/100} {stop} 0 {period/50}
 
 * power from the supply and the references over the record
 .save i(vsup) i(vrefp_src) i(vrefn_src) i(vcm_src)
