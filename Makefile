@@ -9,10 +9,8 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists check test sim loop clean
 
-# every run starts at once: signoff starts runs in the order of the locked rows, which puts the
-# longest, sine_tt, last, and at one job a core it would start about 45 minutes into CI. sine_tt
-# raises its own priority instead, and the other runs share the remaining cores
-SIGNOFF_JOBS ?= 64
+# one ngspice run a core, each on one thread
+SIGNOFF_JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists verilator

@@ -20,10 +20,5 @@ vinn inn_s 0 sin({vcm} -0.2 {tone})
 .meas tran irefn avg i(vrefn_src) from={stop-512*period} to={stop}
 .meas tran icm avg i(vcm_src) from={stop-512*period} to={stop}
 .meas tran power_mw param='-1e3*(isup*vdd + irefp*vrefp + irefn*vrefn + icm*vcm)'
-* signoff starts its runs in the order of the rows, so this, the longest of them, starts beside
-* every other run; it asks for a higher CPU priority to keep a core of its own
-.control
-shell python3 $ROOT/benches/raise_priority.py
-.endc
 .include record.spice
 .end
