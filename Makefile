@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists check test sim loop clean
+.PHONY: all netlists check test sim spectrum loop clean
 
 # one ngspice run a core, each on one thread
 SIGNOFF_JOBS ?= $(shell nproc)
@@ -28,10 +28,14 @@ build/netlist/%.spice: cells/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the typical fast-mode sine on transistors, its SNDR and its spectrum
+# the typical fast-mode DC run on transistors: the search's code and the DC mean
 sim: all
-	signoff sim signoff/scribetune.toml sine_tt --corner tt
-	$(PYTHON) benches/plot_spectrum.py build/signoff/scribetune.sim.sine_tt/spec/sine_tt/tt build/plots/sine_tt_spectrum.png
+	signoff sim signoff/scribetune.toml dc_fast --corner tt --samples 0
+
+# spectrum of a sine_tt record that ran to its end, from its folder (SINE=...); the configuration
+# caps sine_tt below its length, so such a record comes from running its deck outside signoff
+spectrum:
+	$(PYTHON) benches/plot_spectrum.py $(SINE) build/plots/sine_tt_spectrum.png
 
 loop:
 	$(PYTHON) -m scribetune.loop

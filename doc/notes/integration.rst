@@ -86,3 +86,23 @@ truncation test, which a large step across the strobe chain leaves with divided 
 that no smaller step can satisfy. Replacing the kit's cmim or rppd by a plain element moved the
 ss_hot stop of chgtol 1e-13 out of the first 1.2 periods, which points at a trajectory this
 sensitive rather than at one model.
+
+dc_slow stopped on a clock edge with a large maximum step
+----------------------------------------------------------
+
+With the largest step at period/4, dc_slow at tt stopped at exactly 8.1 us, on the 162nd rising
+edge, after six "singular matrix" warnings at an internal node of a ladder resistor, with the
+step cut to 1.6e-20 s and the cause unrecorded. ngspice makes its smallest step 1e-11 of the
+largest, 1.25e-19 s at period/4 in slow mode, and a minimum breakpoint spacing of 1 ps did not
+help. The same deck at period/50 ran to its end (code 6, done at 2,501 ns, mean error 0.00 % FS)
+with KLU in 2,008 s, and with the default sparse solver in 2,137 s. Every whole-modulator deck
+uses period/50.
+
+Transistor sine below its limit
+-------------------------------
+
+The full sine_tt deck at tt, run outside CI, found code 6 and gave an SNDR of 41.4 dB against
+the specification's 50 dB. Its in-band floor is flat at about -52 dBc a bin, where a second-order
+loop shapes its quantization noise at 40 dB a decade, so an error that enters at the loop input
+dominates. The DAC's edge asymmetry (44 ps between on and off at tt) accounts for less than
+-60 dB, and the solver's tolerance on the first integrator's charge is not yet ruled out.

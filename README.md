@@ -16,62 +16,75 @@ The clock and the references (vrefp 0.8 V, vrefn 0 V, vcm 0.4 V) come from the u
 ```
 
 Each integration capacitor is a fixed part plus a 4-bit binary-weighted cmim array spanning 0.78 to
-1.33 of nominal. After reset, a mode change or the fall of `ovr`, `tune_sar` holds both integrators in
-reset, lets the bias and common-mode loops settle for 32 cycles and runs a four-bit search on the
-master replica, whose RC product is compared against one clock period. The code it finds sets every
-array. `mode` multiplies every integration capacitor by four for the slow mode, so each mode keeps
-its own RC product with the same resistors.
+1.33 of nominal. One `code_decoder` at the top level drives the gate lines of all six arrays. After
+reset, a mode change or the fall of `ovr`, `tune_sar` holds both integrators in reset, lets the bias
+and common-mode loops settle for 32 cycles and runs a four-bit search on the master replica, whose
+RC product is compared against one clock period. The code it finds sets every array. `mode`
+multiplies every integration capacitor by four for the slow mode, so each mode keeps its own RC
+product with the same resistors.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no layout yet), through
-`signoff sim` or `signoff run`, in the run named beside it. A row marked pending is listed in
-`signoff/pending` with its reason.
+Every figure below comes from ngspice on the schematic netlists (no layout yet). A row marked
+pending is listed in `signoff/pending` with its reason.
 
-Figures marked CI come from `signoff run signoff/scribetune.toml` in a clean clone on
-2026-12-19 (`.ci/run`), each the worst over the corners and samples that its row names.
+Figures marked CI come from `signoff run signoff/scribetune.toml` in the clean-clone run of
+`.ci/run` on 2026-12-20 (commit @CI_COMMIT@), each the worst over the corners and samples that its
+row names.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| First OTA unity-gain bandwidth, with its integrator load | at least 150 MHz | 169.8 MHz | ss_cold | met (CI, schematic) |
-| First OTA DC gain | at least 50 dB | 52.5 dB | ss_hot | met (CI, schematic) |
-| First OTA phase margin | at least 55 deg | 78.8 deg | ff_cold | met (CI, schematic) |
-| Second OTA phase margin | at least 55 deg | 59.9 deg | ff_cold, slow mode | met (CI, schematic) |
-| Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold, slow mode | met (CI, schematic) |
-| Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
-| OTA output common-mode error after start-up | at most 20 mV | 8.6 mV | ff_cold | met (CI, schematic) |
-| RC product after tuning, fast mode | within 5 % | +5.91 % | ss_cold, sample 2 | pending (CI, schematic) |
-| RC product after tuning, slow mode | within 5 % | +5.08 % | ss_hot, sample 1 | pending (CI, schematic) |
-| RC product at the nominal code, fast and slow (reported) | none | -19.4 to +25.5 % | ff_cold to ss_hot | reported (CI, schematic) |
-| DC mean at +0.5 FS, fast and slow, corners and mismatch | within 2 % FS | none | | pending: runs time out in CI |
-| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | none | | pending: run times out in CI |
-| Fast-mode power, tt | at most 5 mW | none | | pending: run times out in CI |
-| Model agreement, peak SNDR (model) | | none | | pending: the model is not built |
-| Tuning logic bench, reset test and flow | | none | | pending: not built |
+@CI_TABLE@
 
-The tuned RC error is positive in every run (+0.4 to +5.9 %), and the searches end on the codes
-expected: 6 or 7 at tt, 1 or 2 at ss_hot and ss_cold, 13 or 14 at ff_cold. The threshold trim of
-the master sits about one code step high against the mismatch of its comparator and divider.
+The whole-modulator sine does not fit in CI, so its figures come from the deck that `signoff sim`
+wrote for `sine_tt` at tt, run to its end in ngspice outside signoff and read by
+`benches/post_codes.py`. That run is not a sign-off figure.
 
-The whole modulator converts on transistors. The deck that `signoff sim` wrote for `dc_fast` at tt,
-run to its end in ngspice outside signoff (about 65 minutes beside other runs) and read by
-`benches/post_codes.py`, gave search code 6 with done at 626 ns and a mean error of 0.00 % FS over
-the 128 codes from done + 32 (88 codes at 3/7 FS, 36 at 5/7 and 4 at 1/7). That run is not a sign-off
-figure, and the row stays pending until CI can run it.
+| Figure, sine_tt at tt, run outside CI | Value |
+|---|---|
+| Code found by the search, done | 6, at 626.1 ns |
+| SNDR of the -6 dBFS sine, 512 codes from done + 64, 2.5 MHz band | 41.4 dB (limit 50 dB) |
+| Harmonics 2 to 5 | -52.1, -53.4, -50.6 and -53.6 dBc |
+| In-band noise, each of the 16 other bins | about -52 dBc, flat |
+| Power from the supply and the references | 1.94 mW (limit 5 mW) |
+| CPU | 6,046 s beside 7 to 9 other runs |
 
-Block figures printed by the block benches outside the rows, at tt on the schematic: the
-quantizer decides every one of 16 DC codes at all four corners (`quantizer_dc`), the seven DAC
-units carry 5.70 uA each with a sigma of about 0.06 % over five samples (`dac_mismatch`), both through `signoff sim`, and
-`ota1` draws 0.59 mW, `ota2` 0.18 mW and `bias_gen` 0.05 mW in an operating point.
+The in-band floor is flat rather than shaped, about 15 dB above the ideal quantization noise, so
+an error that enters at the loop input dominates. Its cause is not found yet.
+
+Block figures outside the rows, on the schematic:
+
+| Bench | Corner | Figures | Run |
+|---|---|---|---|
+| `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided | `signoff sim` |
+| `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns | `signoff sim` |
+| `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm | `signoff sim` |
+| `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
+
+## Simulation cost
+
+Device evaluation of the PSP transistors through OSDI is most of the CPU of a whole-modulator run,
+so the cost of a clock period is the MOS count times the Newton iterations of the period. The
+circuit has 999 MOS (1,311 before the shared decoder and the leaner DAC latches and strobe lines).
+The decks keep ngspice's default truncation tolerances, KLU, reltol 2e-3 and trtol at the 1 that
+the XSPICE pins of `tune_sar` force; every looser setting tried stopped with "timestep too small"
+at some corner (`doc/notes/integration.rst`).
+
+| Run, outside CI beside other runs | Periods | CPU | CPU a period |
+|---|---|---|---|
+| dc_fast, tt | 216 | 1,652 s | 7.6 s |
+| dc_fast, ss_hot and ff_cold | 216 | 1,625 and 1,664 s | 7.6 s |
+| dc_slow, tt | 216 | 2,008 s | 9.3 s |
+| sine_tt, tt | 632 | 6,046 s | 9.6 s |
+
+@CI_COST@
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and the tuning logic, runs the typical fast-mode sine on transistors, prints its SNDR and writes `build/plots/sine_tt_spectrum.png` |
+| `make sim` | builds the netlists and the tuning logic and runs the typical fast-mode DC input on transistors (about 30 CPU-minutes), printing the search's code and the DC mean |
 | `make check` | builds everything, runs the unit tests, prints the open items and runs `signoff run` on every configuration in `signoff/` |
 
-Other targets: `make loop` prints the loop coefficients, peak NTF gain, stable amplitude and ideal
+Other targets: `make spectrum SINE=folder` plots the spectrum of a sine_tt record that ran to its end; `make loop` prints the loop coefficients, peak NTF gain, stable amplitude and ideal
 peak SQNR of each mode; `make test` runs the unit tests alone.
 
 The project needs the sign-off command `signoff` on the PATH. It runs the benches at the corners
@@ -82,26 +95,6 @@ The tools are those of the machine image: ngspice 45 with the kit's OSDI models,
 (through ngspice's `vlnggen` and `d_cosim`), and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run`
 installs the Debian and PyPI packages that the project uses (make, patch, numpy, matplotlib, pytest)
 and calls `make check`.
-
-## Simulation cost
-
-One whole-modulator clock period costs about 9 s of CPU at tt on this 8-core machine with
-other runs beside it (about 1,250 PSP transistors; 204 time points and 4.5 Newton iterations a
-period, nearly all of it device evaluation). That was measured on a 48-period run at tt with the
-relaxed tolerance of the whole-modulator decks (442 s), and the same run took 1160 s at reltol
-1e-4. A 216-period DC run therefore needs over 30 minutes and the 632-period sine about 95, so
-CI caps each whole-modulator run at 10 minutes, where it times out, and their rows stay pending.
-
-| Bench | Runs in CI | Time of one run |
-|---|---|---|
-| ota1_ac, ota2_ac, master_ac, startup | 4 corners (ota2 and master: both modes) | under 2 minutes |
-| rc_tune | 4 corners x 2 samples | 11 to 13 minutes at tt alone, longer at ss_cold and side by side |
-| dc_fast, dc_slow | 4 corners and 3 samples at tt each | capped at 10 minutes (needs over 30) |
-| sine_tt | tt | capped at 10 minutes (needs about 95) |
-
-The whole `.ci/run` took about 30 minutes in a clean clone on this 8-core machine, of which the
-spec check of `signoff run` was 27 minutes with 16 runs side by side (`SIGNOFF_JOBS`); it ended in
-SIGNOFF OPEN.
 
 ## Files
 
