@@ -78,9 +78,9 @@ First review
      - The cost of one clock period is measured and each bench's time is given in the README.
        One shared code decoder and leaner DAC latches and strobe lines took the circuit from
        1,311 to 999 MOS. No looser solver setting held at every corner (integration notes).
-     - Partly open. A whole-modulator period costs about 7.6 s of CPU at tt, a whole CI run
-       about 600 CPU-minutes, so CI needs the 8 cores of this machine; the 200 CPU-minutes
-       aimed at is not reached (``sim_cost`` in the pending list).
+     - Partly open. A whole-modulator period costs about 7.6 s of CPU at tt, and the clean-clone
+       CI run took 578 CPU-minutes (80 minutes on 8 cores), so the 200 CPU-minutes aimed at is not
+       reached and the sine does not fit (``sim_cost`` in the pending list).
    * - 10
      - OTA1 cannot hold 50 dB into R2 = 20 kOhm, and the first integrator leaks inside the band.
      - high

@@ -29,10 +29,35 @@ Every figure below comes from ngspice on the schematic netlists (no layout yet).
 pending is listed in `signoff/pending` with its reason.
 
 Figures marked CI come from `signoff run signoff/scribetune.toml` in the clean-clone run of
-`.ci/run` on 2026-12-20 (commit @CI_COMMIT@), each the worst over the corners and samples that its
+`.ci/run` on 2026-12-20 (commit 883941b; later commits change only the pending list, the documents and the `sim` and
+`spectrum` targets), each the worst over the corners and samples that its
 row names.
 
-@CI_TABLE@
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| RC product after tuning, fast mode | within 5 % | +4.35 % | ss_cold, sample 2 | met (CI, schematic) |
+| RC product after tuning, slow mode | within 5 % | +2.25 % | ss_cold, sample 2 | met (CI, schematic) |
+| RC product at the nominal code, fast and slow (reported) | none | -19.4 to +24.9 % | ff_cold to ss_hot | reported (CI, schematic) |
+| RC product after tuning within 3 %, fast and slow (stretch) | within 3 % | +4.35 and +2.25 % | ss_cold, sample 2 | fast missed, slow met (CI, schematic) |
+| First OTA unity-gain bandwidth, with its integrator load | at least 150 MHz | 169.8 MHz | ss_cold | met (CI, schematic) |
+| First OTA DC gain | at least 50 dB | 52.5 dB | ss_hot | met (CI, schematic) |
+| First OTA phase margin | at least 55 deg | 78.8 deg | ff_cold | met (CI, schematic) |
+| Second OTA phase margin | at least 55 deg | 59.9 deg | ff_cold | met (CI, schematic) |
+| Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold | met (CI, schematic) |
+| Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
+| OTA output common-mode error after start-up | at most 20 mV | 8.6 mV | ff_cold | met (CI, schematic) |
+| DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | +0.22 % FS | tt (also ss_hot, ss_cold) | met (CI, schematic) |
+| DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | 0.00 % FS | every corner | met (CI, schematic) |
+| DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | 0.00 % FS in samples 2 and 3 | tt | pending: sample 1's record holds a bubble that the post script refuses |
+| DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | -0.22 % FS in sample 2 | tt | pending: three bubbles in sample 1, and sample 3 stops with "timestep too small" |
+| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 41.4 dB outside CI | tt | pending: not met, and the run times out in CI |
+| Fast-mode power, tt | at most 5 mW | 1.94 mW outside CI | tt | pending: measured by the sine, which times out in CI |
+| Model agreement and model SNDR | | none | | pending: the model is not built |
+| Tuning logic bench, reset test and flow | | none | | pending: not built |
+
+The searches end on the codes expected: 6 at tt, 1 at ss_hot, 1 or 2 at ss_cold and 12 or 13 at
+ff_cold. The whole modulator finds the same codes (6, 1, 2 and 13 in fast mode) and converts at
+every corner.
 
 The whole-modulator sine does not fit in CI, so its figures come from the deck that `signoff sim`
 wrote for `sine_tt` at tt, run to its end in ngspice outside signoff and read by
@@ -75,7 +100,16 @@ at some corner (`doc/notes/integration.rst`).
 | dc_slow, tt | 216 | 2,008 s | 9.3 s |
 | sine_tt, tt | 632 | 6,046 s | 9.6 s |
 
-@CI_COST@
+The whole `.ci/run` of commit 883941b took 80 minutes on this 8-core machine and 578 CPU-minutes
+(user and system time of all its processes), against the 200 CPU-minutes aimed at, so it would not
+finish on a 2-core machine. The times below are from that run, one job a core.
+
+| Bench | Runs in CI | Time of one run in CI |
+|---|---|---|
+| ota1_ac, ota2_ac, master_ac, startup | 4 corners each | under 2 minutes |
+| rc_tune | 4 corners x 2 samples | 13 to 14 minutes |
+| dc_fast, dc_slow | 4 corners and 3 samples at tt each | 29 to 33 minutes (capped at 60) |
+| sine_tt | tt | capped at 30 minutes, times out (needs about 100) |
 
 ## Use
 
