@@ -12,7 +12,7 @@ The clock and the references (vrefp 0.8 V, vrefn 0 V, vcm 0.4 V) come from the u
    ^                                            |  (capacitive direct path)          ladder taps ^          |
    +---------------- retimed code d6..d0 (falling edge) <-----------------------------------------------------+
  master: R_m = 3 R1, ota1, cap_array_master, comparator against (vrefp - vrefn)/3
-         -> tune_sar (SystemVerilog, 4-bit search) -> code[3:0] -> every cap_array
+         -> tune_sar (SystemVerilog, 4-bit search) -> code[3:0] -> code_decoder -> every cap_array
 ```
 
 Each integration capacitor is a fixed part plus a 4-bit binary-weighted cmim array spanning 0.78 to
@@ -61,7 +61,8 @@ every corner.
 
 The whole-modulator sine does not fit in CI, so its figures come from the deck that `signoff sim`
 wrote for `sine_tt` at tt, run to its end in ngspice outside signoff and read by
-`benches/post_codes.py`. That run is not a sign-off figure.
+`benches/post_codes.py`. That deck had a largest step of period/4, since returned to period/50
+(`doc/notes/integration.rst`). That run is not a sign-off figure.
 
 | Figure, sine_tt at tt, run outside CI | Value |
 |---|---|
@@ -98,6 +99,9 @@ at some corner (`doc/notes/integration.rst`).
 | dc_fast, tt | 216 | 1,652 s | 7.6 s |
 | dc_fast, ss_hot and ff_cold | 216 | 1,625 and 1,664 s | 7.6 s |
 | dc_slow, tt | 216 | 2,008 s | 9.3 s |
+
+The sine and the three dc_fast runs of this table had a largest step of period/4, and the dc_slow
+run period/50, as every committed deck has now.
 | sine_tt, tt | 632 | 6,046 s | 9.6 s |
 
 The whole `.ci/run` of commit 883941b took 80 minutes on this 8-core machine and 578 CPU-minutes
