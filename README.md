@@ -100,9 +100,10 @@ at some corner (`doc/notes/integration.rst`).
 | dc_fast, ss_hot and ff_cold | 216 | 1,625 and 1,664 s | 7.6 s |
 | dc_slow, tt | 216 | 2,008 s | 9.3 s |
 
+| sine_tt, tt | 632 | 6,046 s | 9.6 s |
+
 The sine and the three dc_fast runs of this table had a largest step of period/4, and the dc_slow
 run period/50, as every committed deck has now.
-| sine_tt, tt | 632 | 6,046 s | 9.6 s |
 
 The whole `.ci/run` of commit 883941b took 80 minutes on this 8-core machine and 578 CPU-minutes
 (user and system time of all its processes), against the 200 CPU-minutes aimed at, so it would not
