@@ -99,7 +99,6 @@ at some corner (`doc/notes/integration.rst`).
 | dc_fast, tt | 216 | 1,652 s | 7.6 s |
 | dc_fast, ss_hot and ff_cold | 216 | 1,625 and 1,664 s | 7.6 s |
 | dc_slow, tt | 216 | 2,008 s | 9.3 s |
-
 | sine_tt, tt | 632 | 6,046 s | 9.6 s |
 
 The sine and the three dc_fast runs of this table had a largest step of period/4, and the dc_slow
