@@ -5,16 +5,20 @@ import numpy as np
 # 4-term Blackman-Harris: leakage below -92 dB, main lobe of 4 bins a side
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 
-# bins a side of the main lobe; a coherent record needs no window and keeps one bin
-LOBE_BINS = {"blackmanharris": 4, "rect": 0}
+# bins a side of the main lobe. A modulator record must be windowed even when its tone is
+# coherent, because its quantization noise is not periodic in the record: without a window the
+# jump in the loop state from the last code to the first spreads a flat floor over every bin.
+LOBE_BINS = {"blackmanharris": 4, "hann": 2, "rect": 0}
 
 
 def window(length, kind="blackmanharris"):
+    if kind not in LOBE_BINS:
+        raise ValueError(f"unknown window {kind!r}: use one of {sorted(LOBE_BINS)}")
     if kind == "rect":
         return np.ones(length)
-    if kind != "blackmanharris":
-        raise ValueError(f"unknown window {kind!r}: use 'blackmanharris' or 'rect'")
     phase = 2 * np.pi * np.arange(length) / length
+    if kind == "hann":
+        return 0.5 - 0.5 * np.cos(phase)
     a0, a1, a2, a3 = BLACKMAN_HARRIS
     return a0 - a1 * np.cos(phase) + a2 * np.cos(2 * phase) - a3 * np.cos(3 * phase)
 

@@ -83,3 +83,30 @@ def test_coherent_record_without_window():
 def test_unknown_window_fails():
     with pytest.raises(ValueError):
         spectrum.sndr_db(tone(1e6, 1.0), RATE, BAND, kind="hamming")
+
+
+def test_hann_white_noise_floor():
+    rng = np.random.default_rng(11)
+    signal = spectrum.coherent_frequency(RATE, LENGTH, 300e3)
+    noise = rng.normal(0.0, 1e-3, LENGTH)
+    expected = 10 * np.log10(0.5 / (1e-6 * BAND / (RATE / 2)))
+    value = spectrum.sndr_db(tone(signal, 1.0) + noise, RATE, BAND, signal, kind="hann")
+    assert value == pytest.approx(expected, abs=0.5)
+
+
+def test_shaped_noise_needs_a_window():
+    # second-order shaped noise in 512-code records, as the sine bench takes them. The band holds
+    # rms^2 (2/pi)(3 wb - 4 sin wb + sin 2wb / 2); sixteen records are averaged.
+    length, rms = 512, 0.01
+    signal = spectrum.coherent_frequency(RATE, length, 800e3)
+    edge = 2 * np.pi * BAND / RATE
+    expected = 10 * np.log10(0.5 / (rms ** 2 * 2 / np.pi * (3 * edge - 4 * np.sin(edge) + np.sin(2 * edge) / 2)))
+    hann, rect = [], []
+    for seed in range(16):
+        noise = np.diff(np.random.default_rng(seed).normal(0.0, rms, length + 2), 2)
+        record = tone(signal, 1.0, length) + noise
+        hann.append(10 ** (-spectrum.sndr_db(record, RATE, BAND, signal, kind="hann") / 10))
+        rect.append(10 ** (-spectrum.sndr_db(record, RATE, BAND, signal, kind="rect") / 10))
+    assert -10 * np.log10(np.mean(hann)) == pytest.approx(expected, abs=1.0)
+    # without a window the jump of the noise across the record ends fills the band
+    assert -10 * np.log10(np.mean(rect)) < expected - 6

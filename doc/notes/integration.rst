@@ -98,11 +98,26 @@ help. The same deck at period/50 ran to its end (code 6, done at 2,501 ns, mean 
 with KLU in 2,008 s, and with the default sparse solver in 2,137 s. Every whole-modulator deck
 uses period/50.
 
-Transistor sine below its limit
--------------------------------
+Sine SNDR read through a rectangular window
+-------------------------------------------
 
-The full sine_tt deck at tt, run outside CI, found code 6 and gave an SNDR of 41.4 dB against
-the specification's 50 dB. Its in-band floor is flat at about -52 dBc a bin, where a second-order
-loop shapes its quantization noise at 40 dB a decade, so an error that enters at the loop input
-dominates. The DAC's edge asymmetry (44 ps between on and off at tt) accounts for less than
--60 dB, and the solver's tolerance on the first integrator's charge is not yet ruled out.
+The first full sine_tt run at tt (largest step period/4, outside CI) found code 6 and read 41.4 dB
+against the specification's 50 dB, with an in-band floor flat at -53 dBc in every bin. The floor
+came from the measurement. The post script took the FFT of the 512 codes without a window because
+the tone is coherent, but a modulator's quantization noise is not periodic in the record, so the
+jump of the loop state from the last code back to the first acts as an impulse whose spectrum is
+flat. With the same record start, the ideal loop of the loop design script read 41 dB through the
+rectangular window and 60 dB with a window, and other starts moved the rectangular figure by
+20 dB.
+
+The first integrator and the DAC were also replayed open loop at tt with the codes of that run
+and the same input, at reltol 2e-3 with gear (largest step period/50 and period/4) and with trap
+(period/50). After a fit to the input, the codes and the integrator state, the per-cycle residual
+of the integrator was 88 dB below the signal in band in all three, so neither block nor the
+solver's tolerance on them made the floor.
+
+The SNDR is now taken through a Hann window, whose main lobe of two bins a side is the signal, as
+in section 5 of "A hybrid CT/DT double-sampled SMASH sigma-delta modulator for broadband
+applications in 90 nm CMOS technology". The same 41.4 dB record reads 55.4 dB. A test of the
+measurement holds second-order shaped noise of known in-band power to 1 dB through the Hann
+window and shows the rectangular window reading it at least 6 dB worse.
