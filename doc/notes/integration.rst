@@ -39,6 +39,15 @@ inverters (30 to 18 MOS a unit), and the strobe and preamplifier reset lines mad
 now takes about 16 % more Newton iterations (1,180 against 1,019 with the code held at 6), so
 the net saving is smaller than the device count suggests.
 
+Two later changes took another 17 % off a period, with the same 48 codes, in a 56-period run of
+the sine_tt deck at tt with the code held at 6. The comparator strobe used to fall 1.9 ns after the
+falling clock edge, which cost a burst of short steps of its own. The last strobe stage is now a
+NAND with the buffered clock, so the strobe falls with the rest of the falling-edge switching
+(12,765 accepted time points against 13,993, 415 s against 480 s). The kit's cmim carries a series
+resistor and so an internal node, and each cap array had one symbol for every unit. Each group of
+units is now one symbol with its unit count as m, which removes 816 nodes from the whole circuit
+(399 s). The circuit now has 1,001 MOS.
+
 The solver settings were tried on the dc_fast deck that ``signoff sim`` writes, run directly in
 ngspice at tt with the code held at 6 (``ovr``), 16 to 48 periods, beside other runs. The trtol
 rows were run on the 1,311-MOS circuit and the chgtol, reltol and itl4 rows on the 999-MOS one.
