@@ -39,19 +39,23 @@ inverters (30 to 18 MOS a unit), and the strobe and preamplifier reset lines mad
 now takes about 16 % more Newton iterations (1,180 against 1,019 with the code held at 6), so
 the net saving is smaller than the device count suggests.
 
-Two later changes took another 17 % off a period, with the same 48 codes, in a 56-period run of
-the sine_tt deck at tt with the code held at 6. The comparator strobe used to fall 1.9 ns after the
-falling clock edge, which cost a burst of short steps of its own. The last strobe stage is now a
-NAND with the buffered clock, so the strobe falls with the rest of the falling-edge switching
-(12,765 accepted time points against 13,993, 415 s against 480 s). The kit's cmim carries a series
-resistor and so an internal node, and each cap array had one symbol for every unit. Each group of
-units is now one symbol with its unit count as m, which removes 816 nodes from the whole circuit
-(399 s). The circuit now has 1,001 MOS.
+The comparator strobe used to fall 1.9 ns after the falling clock edge, which cost a burst of
+short steps of its own. The last strobe stage is now a NAND with the buffered clock, so the strobe
+falls with the rest of the falling-edge switching. In a 56-period run of the sine_tt deck at tt
+with the code held at 6, this took 14 % off (12,765 accepted time points against 13,993, 415 s
+against 480 s) with the same 48 codes. The circuit now has 1,001 MOS.
+
+Drawing each group of cap array units as one symbol with its unit count as m removed 816 nodes
+(the kit's cmim has a series resistor) and another 4 % of the time, but it was reverted. The kit
+draws the mismatch of a cmim once an instance, scaled by the instance's own area, so one symbol of
+m units carries the mismatch of a single unit, sqrt(m) times too large. rc_tune at ss_cold, sample
+2, moved from +4.35 to +4.71 % with it.
 
 The solver settings were tried on the dc_fast deck that ``signoff sim`` writes, run directly in
 ngspice at tt with the code held at 6 (``ovr``), 16 to 48 periods, beside other runs. The trtol
 rows were run on the 1,311-MOS circuit and the chgtol, reltol and itl4 rows on the 999-MOS one.
-None of the looser settings holds at every corner, so the decks keep the defaults with trtol at 1.
+None of the looser truncation settings holds at every corner, so the decks keep the defaults with
+trtol at 1.
 
 .. list-table:: Solver settings tried with the code held
    :header-rows: 1
@@ -87,6 +91,12 @@ None of the looser settings holds at every corner, so the decks keep the default
      - no saving (15,271 time points against 11,282)
    * - itl4 6 or 25
      - identical iteration counts, so no step is rejected for want of Newton iterations
+   * - trap, trtol 1, on the 1,001-MOS circuit (sine_tt deck, code held, 56 periods)
+     - 324 s against 399 s with gear, 9,337 time points against 12,787; the full dc_fast deck at tt
+       finds code 6 at the same time and gives the same mean (0.2232 % FS, 11, 73 and 44 codes
+       at levels 4 to 6 against 10, 75 and 43), in 1,142 s. The decks use trap now
+   * - largest step period/25 or period/12.5, gear (same 56 periods)
+     - 451 and 437 s against 399 s at period/50: fewer accepted points, more iterations
 
 Every stop reads "timestep too small" with the step cut to 4e-21 s, and none comes from the XSPICE
 devices: with tune_sar replaced by fixed levels the default trtol of 7 stops the same way, 1.9 ns
