@@ -77,7 +77,9 @@ First review
      - medium
      - The cost of one clock period is measured and each bench's time is given in the README.
        One shared code decoder and leaner DAC latches and strobe lines took the circuit from
-       1,311 to 999 MOS. No looser solver setting held at every corner (integration notes).
+       1,311 to 999 MOS. No looser solver setting held at every corner, and trapezoidal
+       integration stopped the sine. A strobe that ends on the falling clock edge saves 14 % and
+       waits for its mismatch samples (integration notes).
      - Partly open. A whole-modulator period costs about 7.6 s of CPU at tt, and the clean-clone
        CI run took 578 CPU-minutes (80 minutes on 8 cores), so the 200 CPU-minutes aimed at is not
        reached and the sine does not fit (``sim_cost`` in the pending list).

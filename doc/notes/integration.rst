@@ -39,17 +39,24 @@ inverters (30 to 18 MOS a unit), and the strobe and preamplifier reset lines mad
 now takes about 16 % more Newton iterations (1,180 against 1,019 with the code held at 6), so
 the net saving is smaller than the device count suggests.
 
-The comparator strobe used to fall 1.9 ns after the falling clock edge, which cost a burst of
-short steps of its own. The last strobe stage is now a NAND with the buffered clock, so the strobe
-falls with the rest of the falling-edge switching. In a 56-period run of the sine_tt deck at tt
-with the code held at 6, this took 14 % off (12,765 accepted time points against 13,993, 415 s
-against 480 s) with the same 48 codes. The circuit now has 1,001 MOS.
+Three more changes were tried on a 56-period run of the sine_tt deck at tt with the code held at
+6, where the committed circuit takes 480 s. None is in the circuit yet.
 
-Drawing each group of cap array units as one symbol with its unit count as m removed 816 nodes
-(the kit's cmim has a series resistor) and another 4 % of the time, but it was reverted. The kit
-draws the mismatch of a cmim once an instance, scaled by the instance's own area, so one symbol of
-m units carries the mismatch of a single unit, sqrt(m) times too large. rc_tune at ss_cold, sample
-2, moved from +4.35 to +4.71 % with it.
+- The comparator strobe falls 1.9 ns after the falling clock edge, which costs a burst of short
+  steps of its own. With the last strobe stage made a NAND with the buffered clock, the strobe
+  falls with the rest of the falling-edge switching, and the run took 415 s (12,765 accepted time
+  points against 13,993) with the same 48 codes. Its mismatch samples of dc_fast and dc_slow,
+  which decide two pending rows, were not run in time for this landing, so the change waits.
+- Drawing each group of cap array units as one symbol with its unit count as m removed 816 nodes
+  (the kit's cmim has a series resistor) and 4 % of the time. It is wrong for this kit, which
+  draws the mismatch of a cmim once an instance, scaled by the instance's own area, so one symbol
+  of m units carries the mismatch of a single unit, sqrt(m) times too large. rc_tune at ss_cold,
+  sample 2, read +4.71 % with it and the strobe change, and +4.31 % with the strobe change alone,
+  against +4.35 % in CI.
+- Trapezoidal integration at trtol 1 took a fifth off (see the table), and the full dc_fast deck
+  at tt gave the same search and DC mean as gear. The full sine_tt deck at tt, however, stopped at
+  4.34 us with "timestep too small" and "trouble with node vrefn", the bench's reference node
+  (2 ohm and 100 pF), so the decks keep gear.
 
 The solver settings were tried on the dc_fast deck that ``signoff sim`` writes, run directly in
 ngspice at tt with the code held at 6 (``ovr``), 16 to 48 periods, beside other runs. The trtol
@@ -91,11 +98,12 @@ trtol at 1.
      - no saving (15,271 time points against 11,282)
    * - itl4 6 or 25
      - identical iteration counts, so no step is rejected for want of Newton iterations
-   * - trap, trtol 1, on the 1,001-MOS circuit (sine_tt deck, code held, 56 periods)
+   * - trap, trtol 1, with the two changes above (sine_tt deck, code held, 56 periods)
      - 324 s against 399 s with gear, 9,337 time points against 12,787; the full dc_fast deck at tt
        finds code 6 at the same time and gives the same mean (0.2232 % FS, 11, 73 and 44 codes
-       at levels 4 to 6 against 10, 75 and 43), in 1,142 s. The decks use trap now
-   * - largest step period/25 or period/12.5, gear (same 56 periods)
+       at levels 4 to 6 against 10, 75 and 43), in 1,142 s, but the full sine_tt deck stops at
+       4.34 us
+   * - largest step period/25 or period/12.5, gear, with the two changes above (same 56 periods)
      - 451 and 437 s against 399 s at period/50: fewer accepted points, more iterations
 
 Every stop reads "timestep too small" with the step cut to 4e-21 s, and none comes from the XSPICE

@@ -50,7 +50,7 @@ row names.
 | DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | 0.00 % FS | every corner | met (CI, schematic) |
 | DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | 0.00 % FS in samples 2 and 3 | tt | pending: sample 1's record holds a bubble that the post script refuses |
 | DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | -0.22 % FS in sample 2 | tt | pending: three bubbles in sample 1, and sample 3 stops with "timestep too small" |
-| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 41.4 dB outside CI | tt | pending: not met, and the run times out in CI |
+| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 55.4 dB outside CI | tt | pending: the run times out in CI |
 | Fast-mode power, tt | at most 5 mW | 1.94 mW outside CI | tt | pending: measured by the sine, which times out in CI |
 | Model agreement and model SNDR | | none | | pending: the model is not built |
 | Tuning logic bench, reset test and flow | | none | | pending: not built |
@@ -60,21 +60,23 @@ ff_cold. The whole modulator finds the same codes (6, 1, 2 and 13 in fast mode) 
 every corner.
 
 The whole-modulator sine does not fit in CI, so its figures come from the deck that `signoff sim`
-wrote for `sine_tt` at tt, run to its end in ngspice outside signoff and read by
-`benches/post_codes.py`. That deck had a largest step of period/4, since returned to period/50
-(`doc/notes/integration.rst`). That run is not a sign-off figure.
+wrote for `sine_tt` at tt on the circuit of commit 883941b (the circuit of this landing), run to
+its end in ngspice outside signoff and read by `benches/post_codes.py`. That deck had a largest
+step of period/4, since returned to period/50 (`doc/notes/integration.rst`). That run is not a
+sign-off figure.
 
 | Figure, sine_tt at tt, run outside CI | Value |
 |---|---|
 | Code found by the search, done | 6, at 626.1 ns |
-| SNDR of the -6 dBFS sine, 512 codes from done + 64, 2.5 MHz band | 41.4 dB (limit 50 dB) |
-| Harmonics 2 to 5 | -52.1, -53.4, -50.6 and -53.6 dBc |
-| In-band noise, each of the 16 other bins | about -52 dBc, flat |
+| SNDR of the -6 dBFS sine, 512 codes from done + 64, 2.5 MHz band, Hann window | 55.4 dB (limit 50 dB) |
+| Second and third harmonic, with the noise in their five-bin lobes | -63.7 and -54.7 dBc |
 | Power from the supply and the references | 1.94 mW (limit 5 mW) |
 | CPU | 6,046 s beside 7 to 9 other runs |
 
-The in-band floor is flat rather than shaped, about 15 dB above the ideal quantization noise, so
-an error that enters at the loop input dominates. Its cause is not found yet.
+The same record first read 41.4 dB through a rectangular window, with a flat in-band floor. A
+modulator's quantization noise is not periodic in the record, so without a window the jump of the
+loop state across the record's ends fills every bin. The SNDR is now taken through a Hann window
+(`doc/notes/integration.rst`, sine SNDR read through a rectangular window).
 
 Block figures outside the rows, on the schematic:
 
@@ -92,7 +94,9 @@ so the cost of a clock period is the MOS count times the Newton iterations of th
 circuit has 999 MOS (1,311 before the shared decoder and the leaner DAC latches and strobe lines).
 The decks keep ngspice's default truncation tolerances, KLU, reltol 2e-3 and trtol at the 1 that
 the XSPICE pins of `tune_sar` force; every looser setting tried stopped with "timestep too small"
-at some corner (`doc/notes/integration.rst`).
+at some corner (`doc/notes/integration.rst`). Trapezoidal integration saved a fifth but stopped the
+full sine at tt, and a strobe that ends on the falling clock edge saved 14 % in a 56-period run but
+is not yet in the circuit, because its mismatch samples have not been run.
 
 | Run, outside CI beside other runs | Periods | CPU | CPU a period |
 |---|---|---|---|
