@@ -81,7 +81,7 @@ First review
        integration stopped the sine. A strobe that ends on the falling clock edge saves 14 % and
        waits for its mismatch samples (integration notes).
      - Partly open. A whole-modulator period costs about 7.6 s of CPU at tt, and the clean-clone
-       CI run took 578 CPU-minutes (80 minutes on 8 cores), so the 200 CPU-minutes aimed at is not
+       CI run took 593 CPU-minutes (89 minutes on 8 cores), so the 200 CPU-minutes aimed at is not
        reached and the sine does not fit (``sim_cost`` in the pending list).
    * - 10
      - OTA1 cannot hold 50 dB into R2 = 20 kOhm, and the first integrator leaks inside the band.

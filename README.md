@@ -29,9 +29,9 @@ Every figure below comes from ngspice on the schematic netlists (no layout yet).
 pending is listed in `signoff/pending` with its reason.
 
 Figures marked CI come from `signoff run signoff/scribetune.toml` in the clean-clone run of
-`.ci/run` on 2026-12-20 (commit 883941b; later commits change only the pending list, the documents and the `sim` and
-`spectrum` targets), each the worst over the corners and samples that its
-row names.
+`.ci/run` on 2026-12-20 at commit 81d6bd1, each the worst over the corners and samples that its
+row names. The run ended SIGNOFF OPEN, and every figure equals that of the earlier run at
+883941b, whose circuit is the same.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -108,9 +108,10 @@ is not yet in the circuit, because its mismatch samples have not been run.
 The sine and the three dc_fast runs of this table had a largest step of period/4, and the dc_slow
 run period/50, as every committed deck has now.
 
-The whole `.ci/run` of commit 883941b took 80 minutes on this 8-core machine and 578 CPU-minutes
-(user and system time of all its processes), against the 200 CPU-minutes aimed at, so it would not
-finish on a 2-core machine. The times below are from that run, one job a core.
+The whole `.ci/run` of commit 81d6bd1 took 89 minutes on this 8-core machine and 593 CPU-minutes
+(user and system time of all its processes, beside one other ngspice run), against the 200
+CPU-minutes aimed at, so it would not finish on a 2-core machine. The times below are from the run
+of 883941b (80 minutes, 578 CPU-minutes), one job a core.
 
 | Bench | Runs in CI | Time of one run in CI |
 |---|---|---|
