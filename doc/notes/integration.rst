@@ -145,6 +145,7 @@ solver's tolerance on them made the floor.
 
 The SNDR is now taken through a Hann window, whose main lobe of two bins a side is the signal, as
 in section 5 of "A hybrid CT/DT double-sampled SMASH sigma-delta modulator for broadband
-applications in 90 nm CMOS technology". The same 41.4 dB record reads 55.4 dB. A test of the
+applications in 90 nm CMOS technology". The same 41.4 dB record reads 55.4 dB, and a full run of
+the committed deck (largest step period/50) reads 57.5 dB. A test of the
 measurement holds second-order shaped noise of known in-band power to 1 dB through the Hann
 window and shows the rectangular window reading it at least 6 dB worse.

@@ -50,7 +50,7 @@ row names. The run ended SIGNOFF OPEN, and every figure equals that of the earli
 | DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | 0.00 % FS | every corner | met (CI, schematic) |
 | DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | 0.00 % FS in samples 2 and 3 | tt | pending: sample 1's record holds a bubble that the post script refuses |
 | DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | -0.22 % FS in sample 2 | tt | pending: three bubbles in sample 1, and sample 3 stops with "timestep too small" |
-| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 55.4 dB outside CI | tt | pending: the run times out in CI |
+| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 57.5 dB outside CI | tt | pending: the run times out in CI |
 | Fast-mode power, tt | at most 5 mW | 1.94 mW outside CI | tt | pending: measured by the sine, which times out in CI |
 | Model agreement and model SNDR | | none | | pending: the model is not built |
 | Tuning logic bench, reset test and flow | | none | | pending: not built |
@@ -59,23 +59,26 @@ The searches end on the codes expected: 6 at tt, 1 at ss_hot, 1 or 2 at ss_cold 
 ff_cold. The whole modulator finds the same codes (6, 1, 2 and 13 in fast mode) and converts at
 every corner.
 
-The whole-modulator sine does not fit in CI, so its figures come from the deck that `signoff sim`
-wrote for `sine_tt` at tt on the circuit of commit 883941b (the circuit of this landing), run to
-its end in ngspice outside signoff and read by `benches/post_codes.py`. That deck had a largest
-step of period/4, since returned to period/50 (`doc/notes/integration.rst`). That run is not a
-sign-off figure.
+The whole-modulator sine does not fit in CI, so its figures come from the sine_tt deck that
+CI's `signoff run` wrote at tt for commit 883941b, whose circuit and deck are those of this
+landing, run to its end in ngspice outside signoff and read by `benches/post_codes.py`. That run
+is not a sign-off figure.
 
 | Figure, sine_tt at tt, run outside CI | Value |
 |---|---|
 | Code found by the search, done | 6, at 626.1 ns |
-| SNDR of the -6 dBFS sine, 512 codes from done + 64, 2.5 MHz band, Hann window | 55.4 dB (limit 50 dB) |
-| Second and third harmonic, with the noise in their five-bin lobes | -63.7 and -54.7 dBc |
+| SNDR of the -6 dBFS sine, 512 codes from done + 64, 2.5 MHz band, Hann window | 57.5 dB (limit 50 dB) |
+| Second and third harmonic, with the noise in their five-bin lobes | -60.1 and -60.5 dBc |
 | Power from the supply and the references | 1.94 mW (limit 5 mW) |
-| CPU | 6,046 s beside 7 to 9 other runs |
+| CPU | about 98 minutes, beside the CI run |
 
-The same record first read 41.4 dB through a rectangular window, with a flat in-band floor. A
-modulator's quantization noise is not periodic in the record, so without a window the jump of the
-loop state across the record's ends fills every bin. The SNDR is now taken through a Hann window
+![Spectrum of the sine_tt run above](doc/plots/sine_tt_spectrum.png)
+
+The plot is made by `make spectrum SINE=folder` (`benches/plot_spectrum.py`) from that run's
+folder. An earlier run of the same circuit with a largest step of period/4 read 55.4 dB. It first
+read 41.4 dB through a rectangular window, with a flat in-band floor. A modulator's quantization
+noise is not periodic in the record, so without a window the jump of the loop state across the
+record's ends fills every bin. The SNDR is now taken through a Hann window
 (`doc/notes/integration.rst`, sine SNDR read through a rectangular window).
 
 Block figures outside the rows, on the schematic:
@@ -104,8 +107,9 @@ is not yet in the circuit, because its mismatch samples have not been run.
 | dc_fast, ss_hot and ff_cold | 216 | 1,625 and 1,664 s | 7.6 s |
 | dc_slow, tt | 216 | 2,008 s | 9.3 s |
 | sine_tt, tt | 632 | 6,046 s | 9.6 s |
+| sine_tt, tt, largest step period/50, beside the CI run | 632 | about 5,900 s | 9.3 s |
 
-The sine and the three dc_fast runs of this table had a largest step of period/4, and the dc_slow
+The first sine run and the three dc_fast runs of this table had a largest step of period/4, and the dc_slow
 run period/50, as every committed deck has now.
 
 The whole `.ci/run` of commit 81d6bd1 took 89 minutes on this 8-core machine and 593 CPU-minutes
