@@ -260,10 +260,10 @@ C {lab_pin.sym} 1340 1230 0 1 {name=l185 lab=e5}
 C {lab_pin.sym} 1300 1200 0 0 {name=l186 lab=e4}
 C {lab_pin.sym} 1340 1170 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 1340 1200 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1200 0 0 {name=MN18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1200 0 0 {name=MN18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1170 0 1 {name=l189 lab=e5}
 C {lab_pin.sym} 1520 1200 0 0 {name=l190 lab=e4}
-C {lab_pin.sym} 1560 1230 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 1560 1230 0 1 {name=l191 lab=x18}
 C {lab_pin.sym} 1560 1200 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MP19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l193 lab=stb}
@@ -379,3 +379,14 @@ C {sg13g2_pr/cap_cpara.sym} 1540 2160 0 0 {name=C20 model=cparasitic C=10f spice
 C {lab_pin.sym} 1540 2130 0 1 {name=l269 lab=peb}
 C {lab_pin.sym} 1540 2190 0 1 {name=l270 lab=vss}
 T {wire along the seven comparators} 1480 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1200 0 0 {name=MN18b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1170 0 1 {name=l901 lab=x18}
+C {lab_pin.sym} 1740 1200 0 0 {name=l902 lab=r1}
+C {lab_pin.sym} 1780 1230 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 1780 1200 0 1 {name=l904 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1200 0 0 {name=MP18b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 1230 0 1 {name=l905 lab=e5}
+C {lab_pin.sym} 1960 1200 0 0 {name=l906 lab=r1}
+C {lab_pin.sym} 2000 1170 0 1 {name=l907 lab=vdd}
+C {lab_pin.sym} 2000 1200 0 1 {name=l908 lab=vdd}
+T {e5 is a nand with r1, so the strobe ends as clk falls, among the other falling-edge switching} 1700 1260 0 0 0.15 0.15 {}
