@@ -18,9 +18,9 @@ BAND = 2.5e6
 
 def main(folder, output):
     levels = np.loadtxt(Path(folder) / "levels.txt")
-    power = spectrum.power_spectrum(levels, "hann")
+    power = spectrum.power_spectrum(levels, spectrum.RECORD_WINDOW)
     hz = np.arange(power.size) * RATE / levels.size
-    sndr = spectrum.sndr_db(levels, RATE, BAND, kind="hann")
+    sndr = spectrum.sndr_db(levels, RATE, BAND, kind=spectrum.RECORD_WINDOW)
     peak = power.max()
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     axes.semilogx(hz[1:] / 1e6, 10 * np.log10(power[1:] / peak + 1e-20), lw=0.8)

@@ -51,7 +51,7 @@ def main():
     else:
         if args.band is None or args.tone is None:
             parser.error("sine needs --band and --tone")
-        value = spectrum.sndr_db(levels, 1 / args.period, args.band, args.tone, kind="hann")
+        value = spectrum.sndr_db(levels, 1 / args.period, args.band, args.tone, kind=spectrum.RECORD_WINDOW)
         print(f"sndr_db = {value:.3f}")
 
 

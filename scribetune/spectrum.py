@@ -10,6 +10,9 @@ BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 # jump in the loop state from the last code to the first spreads a flat floor over every bin.
 LOBE_BINS = {"blackmanharris": 4, "hann": 2, "rect": 0}
 
+# window of the modulator's own sine records, as in the SNDR figures of the datasheet
+RECORD_WINDOW = "hann"
+
 
 def window(length, kind="blackmanharris"):
     if kind not in LOBE_BINS:
