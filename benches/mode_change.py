@@ -37,7 +37,8 @@ class BenchError(Exception):
 
 def edges(clock):
     """Rising-edge times and the period that starts at each."""
-    times, periods, start = [], [], 0.0
+    # the first edge comes a fast period after the supply ramp, as in modulator.spice
+    times, periods, start = [], [], FAST
     for period, cycles in clock:
         times += [start + k * period for k in range(cycles)]
         periods += [period] * cycles

@@ -16,8 +16,9 @@ vcm_src vcm_s 0 pwl(0 0 1n {vcm})
 rcm vcm_s vcm 2
 ccm vcm 0 100p
 
-* clock, 100 ps edges through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 0 100p 100p {duty*period-100p} {period})
+* clock, 100 ps edges through 50 ohm. It starts a period after the supply, because a first
+* strobe just after the supply ramp stopped the tt run there with "timestep too small"
+vclk clk_s 0 pulse(0 {vdd} {period} 100p 100p {duty*period-100p} {period})
 rclk clk_s clk 50
 
 * controls: rst_n released once supply and clock are valid
