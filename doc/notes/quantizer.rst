@@ -39,12 +39,16 @@ Measured in ``quantizer_dc``:
 ==========================================  ======  =======  =======  =======
 Figure                                      tt      ss_cold  ss_hot   ff_cold
 ==========================================  ======  =======  =======  =======
-gain from y to the comparator, at strobe    0.0927  0.0947   0.0951   0.0900
-output common mode (V)                      0.347   0.350    0.351    0.342
-charge drawn per cycle, u (fF)              38      36       39       37
-charge drawn per cycle, x1 (fF)             74      71       76       70
-charge drawn per cycle, x2 (fF)             151     148      155      144
+gain from y to the comparator, at strobe    0.0906  0.0923   0.0937   0.0875
+output common mode (V)                      0.347   0.351    0.351    0.343
+charge drawn per cycle, u (fF)              38      35       38       36
+charge drawn per cycle, x1 (fF)             73      69       74       70
+charge drawn per cycle, x2 (fF)             150     144      152      143
 ==========================================  ======  =======  =======  =======
+
+The gain at the strobe includes the pull of the seven preamplifiers on the floating summer
+outputs through the gate-drain capacitance of their signal pairs. Since the offset storage the
+preamplifiers swing earlier, and the figure fell by 1.5 to 3 % against the reset preamplifier.
 
 Ladder and comparator
 ---------------------
@@ -54,11 +58,36 @@ The ladder draws 50 uA from the references. Its seven taps are 10.6 mV apart and
 gain of 0.0928. Each tap has 54 fF to vss against kickback.
 
 The comparator draws 30 uA through three unit mirrors. The first preamplifier stage has two PMOS
-pairs, one on the summer and one on the taps, into one pair of 40 kOhm loads, and the second
-stage is one pair into 60 kOhm, for a gain of about 12. Both stages are shorted until ``pe``
-rises. The latch has two stages: a PMOS pair that integrates onto nodes reset low, and
-cross-coupled inverters held high by those nodes until they rise. A NOR SR latch, behind equal
-inverters, keeps the decision through the reset phase.
+pairs, one on the summer and one on a pair of threshold lines, into one pair of 40 kOhm loads, and
+the second stage is one pair into 60 kOhm, for a gain of about 12. The second stage drives the
+latch through two 9 fF cmim capacitors, whose latch side is held at vcm while ``ph2`` is high. The
+latch has two stages: a PMOS pair that integrates onto nodes reset low, and cross-coupled inverters
+held high by those nodes until they rise. A NOR SR latch, behind equal inverters, keeps the
+decision through the reset phase and drives ``d`` directly.
+
+The offset of both preamplifier stages is stored on the coupling capacitors while the summer
+tracks. Both summer outputs are then at vcm, and both threshold lines of every comparator are at
+the centre tap, so the preamplifier sees no input and the stored voltage is its own offset times
+its gain. Comparator j switches line ``s_j`` to its own tap while ``ph1`` is high and to ``t3``
+while ``ph2`` is high, and its threshold pair reads ``s_j`` and ``s_(6-j)``. The threshold and the
+sum therefore both appear after the storage ends on the falling edge of ``ph2``. Once the latch
+has decided, ``s`` or ``r`` shorts the first-stage outputs until the strobe ends, so the track
+phase starts near balance.
+
+=====================  =======================  ===============================================
+Comparator port        Connection               Function
+=====================  =======================  ===============================================
+yp, yn                 summer outputs           signal pair
+tp                     ``t_j``                  own tap, switched onto ``sp``
+tc                     ``t3``                   centre tap, on both lines while tracking
+sp                     ``s_j``                  own threshold line, driven by this comparator
+sn                     ``s_(6-j)``              other threshold line
+ph1, ph2               clock generator          line switches, offset storage
+vcm                    reference                latch input bias during storage
+stbb, stbd             clock generator          latch tails
+vbp                    bias                     unit mirror gate
+d                      ``dac_unit``             decision
+=====================  =======================  ===============================================
 
 Clock phases
 ------------
@@ -81,7 +110,7 @@ stbd    second latch stage tail          1.95 ns rise    2.17 ns fall
 ckr     retiming clock (buffered clk)                    0.18 ns fall
 ======  ===============================  ==============  ==============
 
-clkgen drives ``peb``, ``stbb`` and ``stbd`` once for all seven comparators, each through an
+The comparators no longer use ``pe`` and ``peb``. clkgen drives ``peb``, ``stbb`` and ``stbd`` once for all seven comparators, each through an
 inverter seven times the size that every comparator used to carry, so that ``pe`` and ``stb`` see
 the same load as before. The retiming clock passes a weak middle stage that sets the loop delay,
 and ``ckrb`` follows it through one shared inverter.
@@ -116,16 +145,17 @@ Design notes
 Preamplifier memory
    The summing node is at vcm while tracking, so at the start of every hold phase the
    preamplifier output stood at the full threshold step of the track phase. At ff_cold the strobe
-   came before the output had crossed over, and a 1 mV input was resolved wrongly. The outputs are
-   now shorted until the hold phase has settled.
+   came before the output had crossed over, and a 1 mV input was resolved wrongly. The outputs were
+   then shorted until the hold phase had settled. With the offset storage the threshold lines sit
+   at the centre tap while tracking, so the track phase no longer leaves a threshold step behind.
 
 Reset switch kickback
    A 1 um reset switch left 2.5 mV across the outputs at ff_cold, because the threshold pair
    drives unequal currents into the loads. A 4 um switch cured that but, on release, pushed the
    outputs down by 250 mV, which reached the ladder taps through the gate-drain capacitance of the
-   threshold pairs as a 120 mV step. The switch is now 2 um with an equal PMOS driven the other way
-   to cancel the release charge, and every tap has 54 fF to vss. The step on the taps is about
-   7 mV and has settled before the strobe.
+   threshold pairs as a 120 mV step. The switch became 2 um with an equal PMOS driven the other way
+   to cancel the release charge, and every tap got 54 fF to vss. The offset storage has since
+   removed this switch, and the taps keep their capacitors against the line switching.
 
 Latch headroom
    A PMOS-input StrongARM latch stacks four devices. At ss_cold the outputs climbed together for
@@ -150,7 +180,15 @@ Comparator offset
    was given a weak tail. The latch offset, referred through the low gain of the preamplifier,
    dominated. A second preamplifier stage brought the samples to 0, 0 and 3 wrong codes. The rest is the offset
    of the first preamplifier stage, whose four 4 x 0.3 um devices give about 4 mV (one sigma)
-   against a step of 21 mV between thresholds.
+   against a step of 21 mV between thresholds. That offset is now stored on the latch coupling
+   capacitors while the summer tracks, and what remains is the latch offset divided by the
+   preamplifier gain. A separate deck, not kept in the project, sweeps the input of three
+   middle-threshold comparators in 0.5 mV steps behind an emulated summer output at tt. Over five
+   mismatch seeds it gives 2.3 mV (one sigma, 15 comparators), where the previous comparator gave
+   at least 5.3 mV (one of its 15 fell outside the 14 mV sweep). With the input at zero the latch inputs stay within 0.6 mV of balance at the strobe, so
+   the storage works. In one seed the three latches needed 9 to 16 mV, and the gain from the summer to the
+   latch inputs at the strobe is only about 4.5, because the coupling capacitors divide by about
+   0.6 and the preamplifier has not settled. Doubling the capacitors gained about 0.5 mV.
 
 Summing node residue at ss_cold
    A 2 um bottom-plate switch left 5 % of the previous sum on the summing node at the end of the
@@ -159,8 +197,25 @@ Summing node residue at ss_cold
 Hold transition glitch
    The direct-path plates used to move on ``ph1`` itself. At ss_cold they switched about 0.2 ns
    before the signal plates, the differential sum swung 90 mV the wrong way, and the slower second
-   preamplifier stage still held that swing at the strobe. The plates now move on ``dh`` and the
-   preamplifier starts on ``pe``, both taken from ``ph1`` through a short delay.
+   preamplifier stage still held that swing at the strobe. The plates now move on ``dh``, taken from
+   ``ph1`` through a short delay. The preamplifier used to be held until ``pe`` as well. Since the
+   offset storage it runs from the end of ``ph2``, and the remaining glitch settles before the
+   strobe.
+
+Offset storage settling at ss_cold
+   The first cut of the offset storage had no reset at all. At ss_cold the first stage settled
+   with a time constant of about 1.5 ns, mostly the gate and Miller capacitance of the 4 x 0.3 um
+   second-stage pair, and at the end of the track phase the second-stage output still carried
+   50 to 100 mV of the previous decision. That is several millivolts at the input, and
+   ``quantizer_dc`` gave 9 wrong codes at ss_cold. Shorting the first-stage outputs by ``s`` or
+   ``r`` once the latch has decided still left 6, because the stage stayed slow. The second-stage
+   pair is now 2 x 0.13 um, since its offset is stored as well, and ss_cold gives none. The two
+   shorting switches took the place of the output inverter, and the SR latch drives ``d``.
+
+Threshold line settling
+   With 0.5 um switches a threshold line still lacked 5 mV of its tap at the strobe at ss_cold,
+   which moved the outer thresholds by a quarter of a step. The switch onto the own tap is 1.5 um.
+   The switch onto the centre tap has the whole track phase and stays at 0.5 um.
 
 Operating point
    The operating point of the quantizer with the clock generator does not converge at ss_cold,
