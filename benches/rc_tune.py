@@ -13,8 +13,9 @@ from scribetune.rcerror import rc_error_pct, rc_product  # noqa: E402
 
 MODES = {"fast": 12.5e-9, "slow": 50e-9}
 NOMINAL_CODE = 6
-SETTLE_CYCLES = 32
+SETTLE_CYCLES = 16
 SEARCH_CYCLES = 16
+CONFIRM_CYCLES = 4
 ATTEMPTS = 4
 RELEASE_CYCLES = 2
 STEP = 0.16
@@ -183,7 +184,8 @@ def run(folder, name, deck):
 def search(env, netlist, folder, mode, period):
     """Runs the search once for one attempt's length, and again for all attempts if done stays low."""
     threshold = env["vdd"] / 2
-    for cycles in (SETTLE_CYCLES + SEARCH_CYCLES + 3, ATTEMPTS * (SETTLE_CYCLES + SEARCH_CYCLES) + 3):
+    attempt = SETTLE_CYCLES + SEARCH_CYCLES + CONFIRM_CYCLES
+    for cycles in (attempt + 3, ATTEMPTS * attempt + 3):
         deck, release = search_deck(env, netlist, mode, period, cycles)
         run(folder, f"search_{mode}", deck)
         time, values = codes.read_table(folder / f"search_{mode}.txt", 9)

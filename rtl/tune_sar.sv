@@ -3,7 +3,7 @@ module tune_sar (
     output logic [9:0] out
 );
 
-  localparam int unsigned SettleCycles = 32;
+  localparam int unsigned SettleCycles = 16;
   localparam int unsigned Attempts = 4;
 
   // ngspice's vlnggen reorders named ports, so the pins are packed into one
@@ -15,6 +15,7 @@ module tune_sar (
   typedef enum logic [1:0] {
     Settle,
     Search,
+    Confirm,
     Finished
   } state_t;
 
@@ -59,6 +60,9 @@ module tune_sar (
   logic [3:0] decided;
   assign decided = cmp ? trial : result;
 
+  logic last_attempt;
+  assign last_attempt = (attempt == 2'(Attempts - 1));
+
   // sequencer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -98,16 +102,33 @@ module tune_sar (
             bit_index <= bit_index - 2'd1;
           end
           if (last_trial) begin
-            if ((decided == 4'd0) || (decided == 4'd15)) begin
-              if (attempt == 2'(Attempts - 1)) begin
-                state  <= Finished;
-                failed <= 1'b1;
-              end else begin
-                state   <= Settle;
-                attempt <= attempt + 2'd1;
-              end
-            end else begin
+            if (decided == 4'd0) begin
+              state <= Confirm;
+            end else if (decided != 4'd15) begin
               state <= Finished;
+            end else if (last_attempt) begin
+              state  <= Finished;
+              failed <= 1'b1;
+            end else begin
+              state   <= Settle;
+              attempt <= attempt + 2'd1;
+            end
+          end
+        end
+
+        // a result of 0 is legal only if the master still rises past the
+        // threshold at code 0, so one more trial is run there
+        Confirm: begin
+          phase <= phase + 2'd1;
+          if (phase == 2'd3) begin
+            if (cmp) begin
+              state <= Finished;
+            end else if (last_attempt) begin
+              state  <= Finished;
+              failed <= 1'b1;
+            end else begin
+              state   <= Settle;
+              attempt <= attempt + 2'd1;
             end
           end
         end
@@ -118,8 +139,9 @@ module tune_sar (
   end
 
   // outputs
-  logic searching;
+  logic searching, trying;
   assign searching = (state == Search);
+  assign trying = searching || (state == Confirm);
 
   logic [3:0] code;
   logic m_reset, m_int, m_cmp, hold, done, range;
@@ -127,9 +149,9 @@ module tune_sar (
   // master_rc takes m_reset and m_int on the falling edge, so the window
   // opens one cycle after m_int and the reset runs from the middle of the
   // strobe cycle to the middle of the next
-  assign m_reset = !searching || (phase == 2'd0) || (phase == 2'd3);
-  assign m_int   = searching && (phase == 2'd0);
-  assign m_cmp   = searching && (phase == 2'd3);
+  assign m_reset = !trying || (phase == 2'd0) || (phase == 2'd3);
+  assign m_int   = trying && (phase == 2'd0);
+  assign m_cmp   = trying && (phase == 2'd3);
 
   always_comb begin
     if (ovr_sync[1]) begin

@@ -53,6 +53,29 @@ The reset therefore lasts one full period, and the stored baseline includes the 
 from the reset and the reset switches' charge injection. The window flop's output also gates the
 reset and the storage, so the two falling-edge flops cannot race when m_reset falls.
 
+Search
+------
+
+The search resolves the four bits MSB first, one trial each, and done rises 48 cycles after
+rst_n. A result of 15 cannot be told from a master that is still too fast at code 15, so it
+counts as a failed search. A result of 0 is legal when the RC product at code 6 is between
++25.6 % and +31.7 % of nominal, and ss_hot lies close below that range. The search therefore
+runs one more trial at code 0 and finishes if the comparator still returns 1 there, so done
+rises after 52 cycles. A failed search is repeated from the settling wait, up to four attempts
+in all, and done then rises with range set.
+
+=============================  =====  =====  ==========================
+Search result                  code   range  done, cycles after rst_n
+=============================  =====  =====  ==========================
+1 to 14                        found  0      48
+0, confirmed at code 0         0      0      52
+0, too slow at code 0          0      1      208
+15                             15     1      192
+=============================  =====  =====  ==========================
+
+The test case ``tests/cases/tune_sar_ends.sv`` runs these cases against a stand-in for the master
+(``iverilog -g2012`` with ``rtl/tune_sar.sv``, then ``vvp``), and exits non-zero on a failure.
+
 Comparator
 ----------
 
@@ -65,13 +88,16 @@ shorted to its gates during the storage, and a PMOS-input latch follows it.
 Threshold divider
 -----------------
 
-The tap is (vrefp - vrefn)/3 less 2.15 %. The master loses charge against the ideal
-(vrefp - vrefn)·T/R_m because the OTA's virtual grounds move by the integrated current over gm,
-because the window switches add about 60 Ohm to R_m, and, in fast mode, because the window edges
-and the OTA's switched-capacitor common-mode loop take a larger share of the period. With the
-present ``ota1`` the loss at tt is about 2.7 % in fast mode and 1.6 % in slow mode. The 4.8 um
-rppd segment above the tap lowers V_t by their mean, so the two modes are off by about half a
-percent in opposite directions. The trim must be measured again whenever ``ota1`` changes.
+The tap is (vrefp - vrefn)/3 less 1.22 %, set by the 2.6 um rppd segment above it. The master
+loses charge against the slaves because the OTA's virtual grounds move by the integrated current
+over gm and because the window switches add about 60 Ohm to R_m. The loss is taken from the
+rc_tune records as the master's output rise at a trial against the rise that the slave's measured
+RC product predicts at the same code. At the last trial of the search, over the four corners and
+two samples, it is 0.3 to 2.1 % in fast mode and 1.0 to 1.8 % in slow mode, with a mean of 1.4 %
+in both modes, so one trim serves both. The spread comes from the samples as much as from the
+corners, and the trim lies 0.2 % below the mean. In some samples the master comparator also
+decided wrongly with the output up to 1.7 mV (0.65 %) from its threshold, whose cause is not yet
+traced. The trim must be measured again whenever ``ota1`` changes.
 
 Codes
 -----
@@ -123,3 +149,17 @@ Off branches turning on
 Operating point at ss_cold
    The operating point of the search deck did not converge at ss_cold, even as a transient
    operating point. The rc_tune decks ramp vdd from zero in 5 ns and start with uic.
+
+Trim set for an old loss
+   The tap was lowered by 2.15 %, the mean of a loss of 2.7 % in fast mode and 1.6 % in slow mode
+   taken against the ideal R_m and C at tt. Against the slaves, which is what the search must
+   match, the rc_tune records showed a loss of about 1.1 % in both modes at every corner, so the
+   tuned errors sat about 1 % high and the search took the upper code wherever the target lay
+   near a code edge (code 2 at ss_cold, +4.35 % in fast mode). The trim is now 1.22 %, one
+   value for both modes, because the loss does not differ by mode.
+
+Legal code 0 taken as a failure
+   The search treated a result of 0 like a result of 15 and retried it, although code 0 is the
+   right code for RC products from +25.6 % to +31.7 % at code 6. Such a search took 192 cycles
+   and ended with range set, and a whole-modulator DC run at ss_hot that found 0 ran out of
+   record. A result of 0 is now confirmed by one more trial at code 0.
