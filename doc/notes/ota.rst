@@ -34,20 +34,30 @@ constant-gm current falls to 0.65 of that at ss_cold.
      - ss_cold
      - ff_cold
    * - ota1_ac dc_gain_db
-     - 55.7
-     - 52.5
-     - 56.5
-     - 57.1
+     - 50.0
+     - 47.7
+     - 49.7
+     - 51.4
+   * - ota1_ac swing_gain_db, 0.43 V differential
+     - 38.3
+     - 33.0
+     - 45.2
+     - 43.1
+   * - ota1_ac gain at 0.29 V differential
+     - 45.7
+     - 38.9
+     - 49.5
+     - 50.2
    * - ota1_ac ugbw_mhz
-     - 215
-     - 170
-     - 170
-     - 274
+     - 195
+     - 155
+     - 155
+     - 248
    * - ota1_ac phase_margin_deg
-     - 80.0
-     - 80.6
-     - 81.5
-     - 78.8
+     - 84.3
+     - 84.7
+     - 85.5
+     - 83.4
    * - ota2_ac phase_margin_deg, worse mode
      - 61.4
      - 62.3
@@ -64,22 +74,89 @@ constant-gm current falls to 0.65 of that at ss_cold.
      - 0.65
      - 1.07
    * - startup cm_error_mv, worse ramp
-     - 1.9
-     - 7.5
-     - 8.5
-     - 8.6
+     - 2.0
+     - 7.4
+     - 8.7
+     - 9.6
+
+The ota1_ac and startup figures come from the benches with the real cells and loads described
+below. The ota2_ac and master_ac figures are from earlier runs of the same cells. dc_gain_db
+misses the specification's 50 dB at ss_hot and ss_cold (see Known limits).
 
 In an operating point at tt, ota1 draws 0.59 mW, ota2 0.18 mW and bias_gen 0.049 mW. The
 input offset of ota1 is 0.82 mV sigma over 100 mismatch samples at tt, and that of ota2
 1.6 mV over 50, run in ngspice with the kit's mismatch libraries outside signoff.
 
 ugbw_mhz is the unity crossing of the open-loop gain with the full integrator load. The
-loop gain of the first integrator crosses unity lower, at 100 MHz at ss_hot and 120 MHz at
+loop gain of the first integrator crosses unity lower, at 81 MHz at ss_hot and 95 MHz at
 tt, because the input capacitance of ota1 (0.8 pF a side) and the DAC resistors load the
-summing nodes.
+summing nodes. The real arrays cost about 10 % of ugbw_mhz against the cmim stand-ins they
+replaced, which leaves 155 MHz at ss_hot and ss_cold.
+
+The AC benches hold the switches static, so ota1_ac puts back what the switching does at DC.
+The summer resets its x1 tracking capacitors (17 units a side, 73 to 80 fF of input capacitance
+in quantizer_dc) to vcm every period. A clocked run of the quantizer outside signoff, with x1
+held 0.1 V apart, drew a mean current equal to 166 kOhm a side to vcm at tt and 159 kOhm at
+ss_hot in fast mode. ota1_ac loads each output with 160 kOhm to vcm for it, in parallel with
+R2, so the load at DC is about 85 kOhm a side instead of 200 kOhm. The switched sense
+capacitors of the CMFB act like 2.43 Mohm from each output to the sense node, and ota1_ac
+connects them there (xo1b.cms) rather than to vcm. That also holds the output common mode
+within 16 mV of vcm when the bench offsets copy b to 0.43 V differential, where the
+pseudo-resistors alone let it rise by 180 mV.
+
+The startup bench drives clkgen from a 50 Ohm bench clock with 50 ps edges, and the
+integrators carry rin, rin2 and the arrays at code 6 in fast mode. On the 10 us ramp the clock
+starts 1 us before the supply settles, because clkgen running through the whole ramp cost over
+20 CPU-minutes a corner. The bench then steps the vcm pin of both OTAs by 10 mV and samples
+their output common mode at the end of every period for 40 periods. Overshoot is taken
+against the mean of the last six samples, and settling is the time after which every sample
+stays within 10 % of the step.
+
+.. list-table:: Common-mode step of 10 mV after the 100 ns ramp, startup bench, nominal
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - cm_overshoot_ota1_pct
+     - 18.6
+     - 18.1
+     - 26.1
+     - 20.6
+   * - cm_overshoot_ota2_pct
+     - 22.1
+     - 23.2
+     - 9.9
+     - 14.7
+   * - cm_settling_ota1_ns
+     - 87.5
+     - 87.5
+     - 112.5
+     - 75
+   * - cm_settling_ota2_ns
+     - 25
+     - 37.5
+     - 12.5
+     - 25
+
+Both loops settle without ringing. The overshoot of ota1 is mostly a slow tail that decays
+over about 20 periods. After the 10 us ramp the common mode is still settling from the late
+clock when the step comes, so the same figures read higher there (up to 64 % for ota1 and
+80 % for ota2 at ff_cold, settling in 112.5 and 100 ns), with no ringing in the samples.
 
 Known limits
 ------------
+
+ota1 does not reach the specification's 50 dB of DC gain at ss_hot (47.7 dB) or ss_cold
+(49.7 dB) with the summer load, and it loses gain with swing, most at ss_hot (38.9 dB at
+0.29 V and 33.0 dB at 0.43 V differential). The NMOS side of the output limits both. At ss_hot
+the fold sink and its cascode need about 0.36 V between them, while the low output sits at
+0.255 V at 0.29 V differential and 0.185 V at 0.43 V. With vcm at 0.4 V neither the fold voltage
+nor the cascode sizes can cure this, so the remedies lie outside the cell: a smaller summer
+load on x1, a larger R2, a lower k1 (C1 raised) that keeps x1 near 0.3 V differential, or a
+second gain stage in ota1.
 
 The pseudo-resistors conduct more as an output falls below vcm, up to 7 nA at 0.15 V below
 at ff_cold, and the output switches sample a high output less well at ss. Both move the
@@ -89,9 +166,6 @@ integrator by up to 0.5 V differential, its output common mode rose by 10 mV at 
 
 Each output carries 1.94 pF of compensation plus its loads, and its branch carries 72.5 uA,
 so the slew rate is about 34 V/us. Output slopes steeper than that slew.
-
-The switched sense capacitors of the CMFB load each output like 2.4 Mohm to vcm in fast mode.
-The AC benches hold the switches static, so ota1_ac adds that resistor to its open-loop copy.
 
 The start-up bench leaves both integrators integrating with their inputs at vcm. With
 mismatch their outputs drift to a rail within the 10 us ramp, so that bench is meant for
@@ -158,3 +232,38 @@ Output switches of the CMFB
 Offset
    Mirrors of 12u/0.4u, chosen for phase margin, gave 1.15 mV sigma. Mirrors of 20u/0.6u give
    0.82 mV, and the compensation recovers the margin.
+
+Open-loop gain read without the summer load
+   ota1_ac gave 52.5 dB at ss_hot, above the bound of gm times R2, while a clocked closed-loop
+   run gave 48 dB. The bench loaded copy b with R2 and the CMFB alone, but the summer resets
+   its x1 tracking capacitors to vcm every period, which draws the charge of 160 kOhm a side
+   to vcm at 80 MHz. With that resistor in both copies ota1_ac gives 47.7 dB at ss_hot, in
+   line with the clocked run, so the clocked figure was the right one.
+
+Output common mode rising in the static bench at swing
+   With the switches static, the pseudo-resistors are the only DC path to the sense node, and
+   their conduction grows as an output falls. When copy b was offset to 0.43 V differential
+   the output common mode rose to 0.58 V at ss_hot, so the gain at swing was read in the wrong
+   operating point. The CMFB stand-in now goes from each output to the sense node, as the
+   switched capacitors do on average, and the common mode stays within 16 mV of vcm.
+
+No fold or cascode size holds 50 dB at ss_hot
+   A sweep of the NMOS mirror length (0.6 to 1.5 um) and density (1.5 to 4 uA/um), of the
+   NMOS cascode width (32 to 96 um) and length (0.8 to 1.5 um), at the present current and at
+   1.3 times it, gave at most 48.9 dB at ss_hot at the present current and 49.4 dB at 1.3
+   times it, and no more than 40.2 dB at 0.29 V differential. Below 0.25 V of drain voltage
+   the sg13_lv_nmos intrinsic gain at ss_hot is only 13 to 23, so the fold sink and cascode
+   set an output resistance near the 85 kOhm load, and more current lowers it as fast as it
+   raises gm. The cell was left as it was, and the limit is recorded under Known limits.
+
+Railed operating point at swing
+   At ff_cold the operating point of copy b, offset to 0.43 V differential, converged with
+   both outputs near the rails (1.25 V differential) and the bench stopped. The offset is now
+   a deck parameter changed with alterparam, and a nodeset puts each output at its expected
+   value, so every corner finds the intended point.
+
+Start-up bench too slow with clkgen
+   With clkgen running through the whole 10 us ramp the startup bench took over 20 CPU-minutes
+   at tt, against about 1 minute with the former bench phases. The clock now starts 1 us before
+   the supply settles on that ramp and the largest step there is 2 ns, which brings a corner to
+   about 8 minutes beside other runs. The 100 ns ramp keeps the clock from zero supply.
