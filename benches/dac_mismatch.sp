@@ -9,7 +9,7 @@ vcm vcm 0 pwl(0 0 1n {vcm})
 
 vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p {0.5*tper-100p} {tper})
 rclk clk_s clk 50
-xclkgen clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd 0 clkgen
+xclkgen clk ph1 ph2 bp dh stb stbb stbd ckr ckrb vdd 0 clkgen
 
 * code high for the retiming edges at 20.8 ns and 33.3 ns; it changes 2 ns after a rising edge, as
 * the comparators' outputs do, because the units' latches are open while the clock is low

@@ -15,7 +15,7 @@ xbias vbp vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m=1
 
 vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p {duty*tper-100p} {tper})
 rclk clk_s clk 50
-xclkgen clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd 0 clkgen
+xclkgen clk ph1 ph2 bp dh stb stbb stbd ckr ckrb vdd 0 clkgen
 
 * the first cycle drives the top level whatever the power-up code, and each later cycle puts y
 * in the middle of one output level, given the code fed back from the cycle before
@@ -33,15 +33,15 @@ vx2n x2n_s 0 pwl(0 0.2600 8.75n 0.2600 8.85n 0.2805 21.25n 0.2805 21.35n 0.3542 
 rx2n x2n_s x2n 50
 
 xquantizer inp inn x1p x1n x2p x2n q6 q5 q4 q3 q2 q1 q0 d6 d5 d4 d3 d2 d1 d0
-+ vrefp vrefn vcm ph1 ph2 bp dh pe peb stbb stbd vbp vdd 0 quantizer
++ vrefp vrefn vcm ph1 ph2 bp dh stbb stbd vbp vdd 0 quantizer
 xdac d6 d5 d4 d3 d2 d1 d0 vgp vgn q6 q5 q4 q3 q2 q1 q0 vrefp vrefn ckr ckrb vdd 0 dac
 vgp vgp 0 {vcm}
 vgn vgn 0 {vcm}
 
 .control
-save v(vdd) i(vdd) i(vrefp) v(xquantizer.yp) v(xquantizer.yn) v(clk) v(ph1) v(ph2) v(bp) v(dh) v(pe) v(stb) v(ckr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vinp) i(vinn) i(vx1p) i(vx1n) i(vx2p) i(vx2n)
+save v(vdd) i(vdd) i(vrefp) v(xquantizer.yp) v(xquantizer.yn) v(clk) v(ph1) v(ph2) v(bp) v(dh) v(stb) v(ckr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vinp) i(vinn) i(vx1p) i(vx1n) i(vx2p) i(vx2n)
 tran 10p 240.5n 0 200p
-linearize v(vdd) i(vdd) i(vrefp) v(xquantizer.yp) v(xquantizer.yn) v(clk) v(ph1) v(ph2) v(bp) v(dh) v(pe) v(stb) v(ckr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vinp) i(vinn) i(vx1p) i(vx1n) i(vx2p) i(vx2n)
+linearize v(vdd) i(vdd) i(vrefp) v(xquantizer.yp) v(xquantizer.yn) v(clk) v(ph1) v(ph2) v(bp) v(dh) v(stb) v(ckr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vinp) i(vinn) i(vx1p) i(vx1n) i(vx2p) i(vx2n)
 compose expected values 7 3 4 0 7 1 6 2 5 5 2 6 1 7 0 4 3
 let step = 10e-12
 let period = 12.5e-9
@@ -286,32 +286,12 @@ while index lt stop
   end
   let index = index + 1
 end
-let pe_rise_ns = -1
-let index = floor(rise_at / step)
-let stop = index + 600
-while index lt stop
-  if v(pe)[index] gt half
-    let pe_rise_ns = (index * step - rise_at) * 1e9
-    let index = stop
-  end
-  let index = index + 1
-end
 let dh_fall_ns = -1
 let index = floor(fall_at / step)
 let stop = index + 600
 while index lt stop
   if v(dh)[index] le half
     let dh_fall_ns = (index * step - fall_at) * 1e9
-    let index = stop
-  end
-  let index = index + 1
-end
-let pe_fall_ns = -1
-let index = floor(fall_at / step)
-let stop = index + 600
-while index lt stop
-  if v(pe)[index] le half
-    let pe_fall_ns = (index * step - fall_at) * 1e9
     let index = stop
   end
   let index = index + 1
@@ -354,8 +334,6 @@ echo "bp_rise_ns = $&bp_rise_ns"
 echo "ckr_fall_ns = $&ckr_fall_ns"
 echo "stb_fall_ns = $&stb_fall_ns"
 echo "dh_rise_ns = $&dh_rise_ns"
-echo "pe_rise_ns = $&pe_rise_ns"
 echo "dh_fall_ns = $&dh_fall_ns"
-echo "pe_fall_ns = $&pe_fall_ns"
 .endc
 .end

@@ -12,7 +12,6 @@ vrefp vrefp 0 pwl(0 0 1n {vrefp})
 vrefn vrefn 0 {vrefn}
 vcm vcm 0 pwl(0 0 1n {vcm})
 vclk clk 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
-xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 
 * summer tracking: ph2 and bp on, inputs at five levels over the swing of u, x1 and x2
 .param level1=0.2 level2=0.3 level3=0.4 level4=0.5 level5=0.6
@@ -76,19 +75,38 @@ xunit vdd 0 vdd vrefp vrefn vgpd vgnd qd vdd 0 dac_unit
 vgpd vgpd 0 pwl(0 0 1n {vcm})
 vgnd vgnd 0 pwl(0 0 1n {vcm})
 
-* comparator preamplifier: reset by pe low, and open with pe high, with the latch idle; inputs at
-* the summer's output common mode and the middle tap, and a differential current step at 40 ns
-* across each output pair
-.param ireset=1u vsum=0.35
+* comparator: comparators 6 and 0 share their threshold lines as in the quantizer, and each tap
+* reaches them through a unity buffer, so a line settles through its switch alone. The hold pair
+* stores its offset until 10 ns, then has ph1 on and its latches strobed from 12 ns, so comparators
+* 6 and 0 decide opposite ways and each shorts its first stage through a different one of its two
+* switches. The track pair has ph2 on and its latches idle. Test currents step at 40 ns
+.param itest=1u vsum=0.35
+* unit bias from one 10 uA diode through a buffer. bias_gen, or a diode loaded with the twelve
+* mirror gates, is still settling at 60 ns at ss_cold
+ibias vbpd 0 10u
+xbias vbpd vbpd vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m=1
+ebias vbp 0 vbpd 0 1
+xladder vrefp vrefn t6 t5 t4 t3 t2 t1 t0 0 ladder
+etap6 tap6 0 t6 0 1
+etap3 tap3 0 t3 0 1
+etap0 tap0 0 t0 0 1
 vsum ysum 0 pwl(0 0 1n {vsum})
-xreset1 ysum ysum vcm vcm 0 vdd vdd 0 vbp dr1 vdd 0 comparator
-xopen1 ysum ysum vcm vcm vdd 0 vdd 0 vbp do1 vdd 0 comparator
-xreset2 ysum ysum vcm vcm 0 vdd vdd 0 vbp dr2 vdd 0 comparator
-xopen2 ysum ysum vcm vcm vdd 0 vdd 0 vbp do2 vdd 0 comparator
-ir1 xreset1.oa xreset1.ob pwl(0 0 40n 0 40.001n {ireset})
-io1 xopen1.oa xopen1.ob pwl(0 0 40n 0 40.001n {ireset})
-ir2 xreset2.ua xreset2.ub pwl(0 0 40n 0 40.001n {ireset})
-io2 xopen2.ua xopen2.ub pwl(0 0 40n 0 40.001n {ireset})
+vph1h ph1h 0 pwl(0 0 10.2n 0 10.3n {vdd})
+vph2h ph2h 0 pwl(0 0 1n {vdd} 10n {vdd} 10.1n 0)
+vstbbh stbbh 0 pwl(0 0 1n {vdd} 12n {vdd} 12.1n 0)
+vstbdh stbdh 0 pwl(0 0 12.1n 0 12.2n {vdd})
+xhold6 ysum ysum tap6 tap3 lh6 lh0 ph1h ph2h vcm stbbh stbdh vbp dh6 vdd 0 comparator
+xhold0 ysum ysum tap0 tap3 lh0 lh6 ph1h ph2h vcm stbbh stbdh vbp dh0 vdd 0 comparator
+xtrack6 vcm vcm tap6 tap3 lt6 lt0 0 vdd vcm vdd 0 vbp dt6 vdd 0 comparator
+xtrack0 vcm vcm tap0 tap3 lt0 lt6 0 vdd vcm vdd 0 vbp dt0 vdd 0 comparator
+itap6 lh6 0 pwl(0 0 40n 0 40.001n {itest})
+itap0 lh0 0 pwl(0 0 40n 0 40.001n {itest})
+icentre lt6 0 pwl(0 0 40n 0 40.001n {itest})
+ibiasa xtrack6.la 0 pwl(0 0 40n 0 40.001n {itest})
+ibiasb xtrack6.lb 0 pwl(0 0 40n 0 40.001n {itest})
+ishort6 xhold6.oa xhold6.ob pwl(0 0 40n 0 40.001n {itest})
+ishort0 xhold0.oa xhold0.ob pwl(0 0 40n 0 40.001n {itest})
+iopen xtrack0.oa xtrack0.ob pwl(0 0 40n 0 40.001n {itest})
 
 * arrays: every bit, the slow fixed part and the reset on, with the decoder's high level on their
 * gates and the ties off; bot is the virtual ground at vcm, and each switch node takes its own current
@@ -219,27 +237,64 @@ itopsmall topsmall 0 {iarray}
 .meas tran ron_dac_p_budget_ohm param='0.005*70k'
 .meas tran ron_dac_n_budget_ohm param='0.005*70k'
 
-* comparator: the reset must take the last decision off its outputs to 1 % within a quarter
-* period, so r_on c < (t/4)/ln(100). The open cell's response to the current step gives c and
-* the load resistance that the switch sits across
-.meas tran vreset1_base find par('v(xreset1.ob)-v(xreset1.oa)') at=39.9n
-.meas tran vreset1_step find par('v(xreset1.ob)-v(xreset1.oa)') at=at
-.meas tran vreset1 param='vreset1_step-vreset1_base'
-.meas tran vopen1_base find par('v(xopen1.ob)-v(xopen1.oa)') at=39.9n
-.meas tran vopen1_step find par('v(xopen1.ob)-v(xopen1.oa)') at=at
-.meas tran vopen1 param='vopen1_step-vopen1_base'
-.meas tran vearly1 find par('v(xopen1.ob)-v(xopen1.oa)') at=40.05n
-.meas tran cpreamp param='-50p/log(1-(vearly1-vopen1_base)/vopen1)*ireset/vopen1'
-.meas tran ron_cmp_preamp_ohm param='1/(ireset/vreset1-ireset/vopen1)'
-.meas tran ron_cmp_preamp_budget_ohm param='period/4/log(100)/cpreamp'
-.meas tran vreset2_base find par('v(xreset2.ub)-v(xreset2.ua)') at=39.9n
-.meas tran vreset2_step find par('v(xreset2.ub)-v(xreset2.ua)') at=at
-.meas tran vreset2 param='vreset2_step-vreset2_base'
-.meas tran vopen2_base find par('v(xopen2.ub)-v(xopen2.ua)') at=39.9n
-.meas tran vopen2_step find par('v(xopen2.ub)-v(xopen2.ua)') at=at
-.meas tran vopen2 param='vopen2_step-vopen2_base'
-.meas tran vearly2 find par('v(xopen2.ub)-v(xopen2.ua)') at=40.05n
-.meas tran csecond param='-50p/log(1-(vearly2-vopen2_base)/vopen2)*ireset/vopen2'
-.meas tran ron_cmp_second_ohm param='1/(ireset/vreset2-ireset/vopen2)'
-.meas tran ron_cmp_second_budget_ohm param='period/4/log(100)/csecond'
+* comparator: each node's capacitance is its time constant over the resistance into it, with the
+* time constant taken from the step response 10 ps after the step (50 ps for the slower first
+* stage). A threshold line moves by up to three taps (31.8 mV) when ph1 rises and must come within
+* 0.53 mV of its tap (the two lines of a pair then move the threshold by 5 % of its 21 mV step),
+* ln(60) time constants, within the first half of the 1.36 ns from ph1 to the strobe at ss_cold
+* (quantizer_dc). The preamplifier settles in the other half
+.param twindow=1.36n
+.meas tran vtap6_base find par('v(tap6)-v(lh6)') at=39.9n
+.meas tran vtap6_early find par('v(tap6)-v(lh6)') at=40.01n
+.meas tran vtap6 find par('v(tap6)-v(lh6)') at=at
+.meas tran ron_cmp_tap6 param='(vtap6-vtap6_base)/itest'
+.meas tran vtap0_base find par('v(tap0)-v(lh0)') at=39.9n
+.meas tran vtap0 find par('v(tap0)-v(lh0)') at=at
+.meas tran ron_cmp_tap0 param='(vtap0-vtap0_base)/itest'
+.meas tran cline_tap param='-10p/log(1-(vtap6_early-vtap6_base)/(vtap6-vtap6_base))/ron_cmp_tap6'
+.meas tran ron_cmp_line_tap_ohm param='max(ron_cmp_tap6, ron_cmp_tap0)'
+.meas tran ron_cmp_line_tap_budget_ohm param='twindow/2/(log(60)*cline_tap)'
+
+* while tracking the line returns to t3 by the same 31.8 mV, within the first half of the track
+* phase, and the offset storage settles in the second
+.meas tran vcentre_base find par('v(tap3)-v(lt6)') at=39.9n
+.meas tran vcentre_early find par('v(tap3)-v(lt6)') at=40.01n
+.meas tran vcentre find par('v(tap3)-v(lt6)') at=at
+.meas tran ron_cmp_line_centre_ohm param='(vcentre-vcentre_base)/itest'
+.meas tran cline_centre param='-10p/log(1-(vcentre_early-vcentre_base)/(vcentre-vcentre_base))/ron_cmp_line_centre_ohm'
+.meas tran ron_cmp_line_centre_budget_ohm param='period/4/(log(60)*cline_centre)'
+
+* when the strobe ends the second stage can swing by its full 0.6 V (10 ua into 60 kohm), which
+* reaches the latch inputs through the coupling capacitors. The bias switches must bring them
+* within 0.45 mV of vcm in the first half of the track phase, which is 0.1 mV at the comparator
+* input for the gain of 4.5 to the latch inputs, ln(1333) time constants
+.meas tran vbiasa_base find par('v(vcm)-v(xtrack6.la)') at=39.9n
+.meas tran vbiasa_early find par('v(vcm)-v(xtrack6.la)') at=40.01n
+.meas tran vbiasa find par('v(vcm)-v(xtrack6.la)') at=at
+.meas tran ron_cmp_bias_a param='(vbiasa-vbiasa_base)/itest'
+.meas tran vbiasb_base find par('v(vcm)-v(xtrack6.lb)') at=39.9n
+.meas tran vbiasb find par('v(vcm)-v(xtrack6.lb)') at=at
+.meas tran ron_cmp_bias_b param='(vbiasb-vbiasb_base)/itest'
+.meas tran clatch param='-10p/log(1-(vbiasa_early-vbiasa_base)/(vbiasa-vbiasa_base))/ron_cmp_bias_a'
+.meas tran ron_cmp_bias_ohm param='max(ron_cmp_bias_a, ron_cmp_bias_b)'
+.meas tran ron_cmp_bias_budget_ohm param='period/4/(log(1333)*clatch)'
+
+* the first-stage short must take the last decision off its outputs to 1 % before the track
+* phase. It is on from the decision until the strobe ends, at least a quarter period, so
+* r_on c < (t/4)/ln(100). The open cell gives c and the load that the switch sits across
+.meas tran vopen_base find par('v(xtrack0.ob)-v(xtrack0.oa)') at=39.9n
+.meas tran vopen_early find par('v(xtrack0.ob)-v(xtrack0.oa)') at=40.05n
+.meas tran vopen_step find par('v(xtrack0.ob)-v(xtrack0.oa)') at=at
+.meas tran vopen param='vopen_step-vopen_base'
+.meas tran cpreamp param='-50p/log(1-(vopen_early-vopen_base)/vopen)*itest/vopen'
+.meas tran vshort6_base find par('v(xhold6.ob)-v(xhold6.oa)') at=39.9n
+.meas tran vshort6_step find par('v(xhold6.ob)-v(xhold6.oa)') at=at
+.meas tran ron_cmp_short6 param='1/(itest/(vshort6_step-vshort6_base)-itest/vopen)'
+.meas tran vshort0_base find par('v(xhold0.ob)-v(xhold0.oa)') at=39.9n
+.meas tran vshort0_step find par('v(xhold0.ob)-v(xhold0.oa)') at=at
+.meas tran ron_cmp_short0 param='1/(itest/(vshort0_step-vshort0_base)-itest/vopen)'
+.meas tran ron_cmp_short_ohm param='max(ron_cmp_short6, ron_cmp_short0)'
+.meas tran ron_cmp_short_budget_ohm param='period/4/log(100)/cpreamp'
+.meas tran dhold6 find v(dh6) at=at
+.meas tran dhold0 find v(dh0) at=at
 .end

@@ -9,8 +9,6 @@ C {opin.sym} -300 -380 0 0 {name=p2 lab=ph1}
 C {opin.sym} -300 -360 0 0 {name=p3 lab=ph2}
 C {opin.sym} -300 -340 0 0 {name=p4 lab=bp}
 C {opin.sym} -300 -320 0 0 {name=p5 lab=dh}
-C {opin.sym} -300 -300 0 0 {name=p6 lab=pe}
-C {opin.sym} -300 -280 0 0 {name=p7 lab=peb}
 C {opin.sym} -300 -260 0 0 {name=p8 lab=stb}
 C {opin.sym} -300 -240 0 0 {name=p9 lab=stbb}
 C {opin.sym} -300 -220 0 0 {name=p10 lab=stbd}
@@ -183,26 +181,6 @@ C {lab_pin.sym} 1560 690 0 1 {name=l125 lab=dh}
 C {lab_pin.sym} 1520 720 0 0 {name=l126 lab=h1}
 C {lab_pin.sym} 1560 750 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1560 720 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MP22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 1 {name=l129 lab=h2}
-C {lab_pin.sym} -20 960 0 0 {name=l130 lab=dh}
-C {lab_pin.sym} 20 930 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 20 960 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 960 0 0 {name=MN22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 930 0 1 {name=l133 lab=h2}
-C {lab_pin.sym} 200 960 0 0 {name=l134 lab=dh}
-C {lab_pin.sym} 240 990 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 240 960 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 960 0 0 {name=MP23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 990 0 1 {name=l137 lab=pe}
-C {lab_pin.sym} 420 960 0 0 {name=l138 lab=h2}
-C {lab_pin.sym} 460 930 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 460 960 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 960 0 0 {name=MN23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 930 0 1 {name=l141 lab=pe}
-C {lab_pin.sym} 640 960 0 0 {name=l142 lab=h2}
-C {lab_pin.sym} 680 990 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 680 960 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 960 0 0 {name=MP13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 990 0 1 {name=l145 lab=r1}
 C {lab_pin.sym} 860 960 0 0 {name=l146 lab=a1}
@@ -288,9 +266,6 @@ C {lab_pin.sym} 880 1470 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1100 1440 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 1410 0 1 {name=l207 lab=dh}
 C {lab_pin.sym} 1100 1470 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 1440 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1320 1410 0 1 {name=l209 lab=pe}
-C {lab_pin.sym} 1320 1470 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1540 1440 0 0 {name=C15 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1540 1410 0 1 {name=l211 lab=stb}
 C {lab_pin.sym} 1540 1470 0 1 {name=l212 lab=vss}
@@ -330,17 +305,6 @@ C {lab_pin.sym} 1120 1890 0 1 {name=l235 lab=ckrb}
 C {lab_pin.sym} 1080 1920 0 0 {name=l236 lab=ckr}
 C {lab_pin.sym} 1120 1950 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 1120 1920 0 1 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1920 0 0 {name=MP27 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 1950 0 1 {name=l239 lab=peb}
-C {lab_pin.sym} 1300 1920 0 0 {name=l240 lab=pe}
-C {lab_pin.sym} 1340 1890 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 1340 1920 0 1 {name=l242 lab=vdd}
-T {preamplifier reset for seven comparators, 7 x 1u/0.5u} 1260 1980 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1920 0 0 {name=MN27 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 1890 0 1 {name=l243 lab=peb}
-C {lab_pin.sym} 1520 1920 0 0 {name=l244 lab=pe}
-C {lab_pin.sym} 1560 1950 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 1560 1920 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MP28 l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2190 0 1 {name=l247 lab=stbb}
 C {lab_pin.sym} -20 2160 0 0 {name=l248 lab=stb}
@@ -375,10 +339,6 @@ C {sg13g2_pr/cap_cpara.sym} 1320 2160 0 0 {name=C19 model=cparasitic C=10f spice
 C {lab_pin.sym} 1320 2130 0 1 {name=l267 lab=stbd}
 C {lab_pin.sym} 1320 2190 0 1 {name=l268 lab=vss}
 T {wire along the seven comparators} 1260 2220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1540 2160 0 0 {name=C20 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1540 2130 0 1 {name=l269 lab=peb}
-C {lab_pin.sym} 1540 2190 0 1 {name=l270 lab=vss}
-T {wire along the seven comparators} 1480 2220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1200 0 0 {name=MN18b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1170 0 1 {name=l901 lab=x18}
 C {lab_pin.sym} 1740 1200 0 0 {name=l902 lab=r1}

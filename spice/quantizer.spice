@@ -1,5 +1,5 @@
 .subckt quantizer inp inn x1p x1n x2p x2n q6 q5 q4 q3 q2 q1 q0 d6 d5 d4 d3 d2 d1 d0
-+ vrefp vrefn vcm ph1 ph2 bp dh pe peb stbb stbd vbp vdd vss
++ vrefp vrefn vcm ph1 ph2 bp dh stbb stbd vbp vdd vss
 xsummer inp inn x1p x1n x2p x2n q6 q5 q4 q3 q2 q1 q0 yp yn vrefp vrefn vcm ph1 ph2 bp dh vdd vss summer
 xladder vrefp vrefn t6 t5 t4 t3 t2 t1 t0 vss ladder
 

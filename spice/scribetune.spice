@@ -12,7 +12,7 @@
 + d6 d5 d4 d3 d2 d1 d0 code3 code2 code1 code0 done range vdd vss
 
 xbias vdd vss vbn vbp vbnc vbpc bias_gen
-xclk clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd vss clkgen
+xclk clk ph1 ph2 bp dh stb stbb stbd ckr ckrb vdd vss clkgen
 
 * gate lines of every capacitor array, one decoder for all six
 xdec code3 code2 code1 code0 mode gf3 gf2 gf1 gf0 tf3 tf2 tf1 tf0 gs3 gs2 gs1 gs0 ts3 ts2 ts1 ts0 gsf tsf vdd vss code_decoder
@@ -25,7 +25,7 @@ xint2 x1p x1n vg2p vg2n x2p x2n vcm ph1 ph2
 
 * quantizer decides c6..c0 at the rising edge; the DAC retimes them into d6..d0 on the falling edge
 xquant inp inn x1p x1n x2p x2n d6 d5 d4 d3 d2 d1 d0 c6 c5 c4 c3 c2 c1 c0
-+ vrefp vrefn vcm ph1 ph2 bp dh pe peb stbb stbd vbp vdd vss quantizer
++ vrefp vrefn vcm ph1 ph2 bp dh stbb stbd vbp vdd vss quantizer
 * a high unit pulls current out of vg1p, so the feedback subtracts
 xdac c6 c5 c4 c3 c2 c1 c0 vg1n vg1p d6 d5 d4 d3 d2 d1 d0 vrefp vrefn ckr ckrb vdd vss dac
 

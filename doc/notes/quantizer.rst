@@ -43,7 +43,7 @@ gain from y to the comparator, at strobe    0.0906  0.0923   0.0937   0.0875
 output common mode (V)                      0.347   0.351    0.351    0.343
 charge drawn per cycle, u (fF)              38      35       38       36
 charge drawn per cycle, x1 (fF)             73      69       74       70
-charge drawn per cycle, x2 (fF)             150     144      152      143
+charge drawn per cycle, x2 (fF)             149     144      152      143
 ==========================================  ======  =======  =======  =======
 
 The gain at the strobe includes the pull of the seven preamplifiers on the floating summer
@@ -92,28 +92,28 @@ d                      ``dac_unit``             decision
 Clock phases
 ------------
 
-Delays are measured at tt from the 50 % point of ``clk``, by ``quantizer_dc`` for the phases
-and by a separate deck, not kept in the project, for ``peb``, ``stbb`` and ``stbd``.
+Delays are measured by ``quantizer_dc`` from the 50 % point of ``clk``. The strobe ends as ``clk``
+falls, because the last stage of the strobe chain is a NAND with the buffered clock. ``stbb`` and
+``stbd`` follow ``stb`` through one and two inverters and are not measured by a kept bench.
 
-======  ===============================  ==============  ==============
-Output  Function                         After clk rise  After clk fall
-======  ===============================  ==============  ==============
-bp      summer bottom plate (early ph2)  0.14 ns fall    0.14 ns rise
-ph2     track, high while clk is low     0.38 ns fall    0.52 ns rise
-ph1     hold, high while clk is high     0.54 ns rise    0.35 ns fall
-dh      direct-path hold                 0.70 ns rise    0.69 ns fall
-pe      preamplifier enable              0.89 ns rise    0.87 ns fall
-peb     preamplifier reset, inverted pe  0.98 ns fall    0.96 ns rise
-stb     latch strobe                     1.84 ns rise    2.05 ns fall
-stbb    latch tail, inverted stb         1.92 ns fall    2.13 ns rise
-stbd    second latch stage tail          1.95 ns rise    2.17 ns fall
-ckr     retiming clock (buffered clk)                    0.18 ns fall
-======  ===============================  ==============  ==============
+======  ===============================  ===========  ===========  ===========  ===========
+Output  Function                         tt, rise     tt, fall     ss_cold,     ss_cold,
+                                         of clk (ns)  of clk (ns)  rise (ns)    fall (ns)
+======  ===============================  ===========  ===========  ===========  ===========
+bp      summer bottom plate (early ph2)  0.14 fall    0.14 rise    0.21 fall    0.21 rise
+ph2     track, high while clk is low     0.39 fall    0.54 rise    0.59 fall    0.84 rise
+ph1     hold, high while clk is high     0.57 rise    0.36 fall    0.88 rise    0.55 fall
+dh      direct-path hold                 0.73 rise    0.71 fall    1.10 rise    1.01 fall
+stb     latch strobe                     1.88 rise    0.21 fall    2.24 rise    0.31 fall
+ckr     retiming clock (buffered clk)                 0.19 fall                 0.28 fall
+======  ===============================  ===========  ===========  ===========  ===========
 
-The comparators no longer use ``pe`` and ``peb``. clkgen drives ``peb``, ``stbb`` and ``stbd`` once for all seven comparators, each through an
-inverter seven times the size that every comparator used to carry, so that ``pe`` and ``stb`` see
-the same load as before. The retiming clock passes a weak middle stage that sets the loop delay,
-and ``ckrb`` follows it through one shared inverter.
+The threshold lines switch on ``ph1``, so the comparator has the 1.31 ns (tt) to 1.36 ns
+(ss_cold) from the rise of ``ph1`` to the strobe for the lines and the preamplifier to settle.
+clkgen drives ``stbb`` and ``stbd`` once for all seven comparators, each through an inverter seven
+times the size that every comparator used to carry, so that ``stb`` sees the same load as before.
+The retiming clock passes a weak middle stage that sets the loop delay, and ``ckrb`` follows it
+through one shared inverter.
 
 DAC unit
 --------
@@ -216,6 +216,13 @@ Threshold line settling
    With 0.5 um switches a threshold line still lacked 5 mV of its tap at the strobe at ss_cold,
    which moved the outer thresholds by a quarter of a step. The switch onto the own tap is 1.5 um.
    The switch onto the centre tap has the whole track phase and stays at 0.5 um.
+
+Switch bench bias
+   The first comparator part of ``switches`` took ``vbp`` from bias_gen, which at ss_cold was
+   still settling at 60 ns. The first-stage outputs drifted by 10 mV while the test currents were
+   applied, and the short across them came out at 138 kOhm and at a negative value in the two
+   cells. The comparators are now biased from one 10 uA diode through a buffer, and the short
+   measures 9.5 kOhm.
 
 Operating point
    The operating point of the quantizer with the clock generator does not converge at ss_cold,

@@ -87,7 +87,7 @@ Block figures outside the rows, on the schematic:
 |---|---|---|---|
 | `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided | `signoff sim` |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns | `signoff sim` |
-| `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm | `signoff sim` |
+| `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
 
 ## Simulation cost
