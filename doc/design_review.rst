@@ -119,3 +119,70 @@ Second review
      - The design delay is 0.46 T, the smallest over both modes and corners at 45 % duty.
      - ``make loop``; ``quantizer_dc`` at 45 % duty (ss_hot) and 55 % (tt) decided every code.
        The 45 % run of ``dc_slow`` and the 55 % model run are open.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed against the specification with its measured figures. Each
+row names the run that covers it; "open" means that the fix is not yet in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every tuned RC error was positive (+0.4 to +5.9 %), because the master's threshold trim
+       (2.15 %) was larger than its measured loss.
+     - high
+     - The loss measured from the rc_tune records was about 1.1 % in both modes at every corner,
+       so one trim serves both modes and the divider tap is lowered by 1.22 %. The replica
+       conductance for int1's larger loss was not added, because rc_tune measures the slave across
+       R1, where that loss does not show, and because it would make the master six times more
+       sensitive to the OTA's offset. int1's loss of k1 is left to the loop design and the model.
+     - ``rc_tune`` at every corner with two samples: TUNED_FIGURES
+   * - 2
+     - A legal code 0 (an RC product 25.6 to 31.7 % high, as at ss_hot) counted as a failed
+       search and was retried until range rose.
+     - high
+     - A final 0 is confirmed by one more trial at code 0. Only a master that is still too slow
+       there, or a result of 15, is retried.
+     - ``tests/cases/tune_sar_ends.sv`` in Icarus (``make test``): legal 0 after 36 cycles, an
+       out-of-range 0 and a 15 retried four times with range set. CODE0_FIGURE
+   * - 3
+     - The first OTA's DC gain: ota1_ac read 52.5 dB at ss_hot, a clocked run 48 dB.
+     - high
+     - The clocked figure is right. The summer resets its x1 capacitors to vcm every period,
+       which loads each output with about 160 kOhm at 80 MHz, and ota1_ac lacked that load. With
+       it, ota1_ac reads 47.7 dB at ss_hot and 49.7 dB at ss_cold. Resizing the fold alone
+       reached 48.9 dB (144 sizings swept), so the fix lies outside the cell (R2 raised with C2
+       scaled, a lighter summer load on x1, k1 lowered or a second stage). Open.
+     - ``ota1_ac`` at every corner (``ota1_dc_gain`` in the pending list) and its new
+       ``swing_gain_db`` at 0.43 V differential (33.0 dB at ss_hot)
+   * - 4
+     - The loop delay spans more than one set of coefficients can hold (0.52 to 0.68 T in fast
+       mode with 45 to 55 % duty).
+     - high
+     - Open: long resistors split into pieces and coefficients set by the mode pin.
+     - ``dc_slow_duty45`` at tt gives DUTY45_FIGURE; ``make loop`` at each mode's range is not run
+   * - 5
+     - The comparator offset (about 5 mV sigma, 0.25 LSB) miscoded one quantizer_dc sample and
+       gave bubbles in the whole modulator with mismatch.
+     - high
+     - The offset of both stages is stored on two 9 fF capacitors at the latch input while the
+       summer tracks, with the threshold lines switched to the middle tap then. About 2.3 mV
+       sigma (0.11 LSB) at tt, against 1 mV aimed at: the latch's own offset, divided by a gain
+       of about 4.5 at the strobe, is what is left. Same 39 MOS.
+     - ``quantizer_dc`` at tt, ss_cold, ss_hot and ff_cold (every code decided); a sweep of three
+       comparators in five mismatch draws, run outside the project; MISMATCH_FIGURES
+   * - 6
+     - ota1_ac and startup loaded their blocks with stand-ins and bench phases.
+     - medium
+     - Both use the cells (arrays, input resistors, and clkgen in startup), ota1_ac adds the
+       summer's load, and startup prints the overshoot and settling of a 10 mV common-mode step
+       for both OTAs (at most 26 % and 112 ns). ota2_ac and master_ac still use stand-ins (open).
+     - ``ota1_ac`` and ``startup`` at every corner

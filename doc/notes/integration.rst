@@ -40,13 +40,12 @@ now takes about 16 % more Newton iterations (1,180 against 1,019 with the code h
 the net saving is smaller than the device count suggests.
 
 Three more changes were tried on a 56-period run of the sine_tt deck at tt with the code held at
-6, where the committed circuit takes 480 s. None is in the circuit yet.
+6, where the circuit of that time took 480 s. Only the first is in the circuit.
 
 - The comparator strobe falls 1.9 ns after the falling clock edge, which costs a burst of short
   steps of its own. With the last strobe stage made a NAND with the buffered clock, the strobe
   falls with the rest of the falling-edge switching, and the run took 415 s (12,765 accepted time
-  points against 13,993) with the same 48 codes. Its mismatch samples of dc_fast and dc_slow,
-  which decide two pending rows, were not run in time for this landing, so the change waits.
+  points against 13,993) with the same 48 codes.
 - Drawing each group of cap array units as one symbol with its unit count as m removed 816 nodes
   (the kit's cmim has a series resistor) and 4 % of the time. It is wrong for this kit, which
   draws the mismatch of a cmim once an instance, scaled by the instance's own area, so one symbol
@@ -57,6 +56,37 @@ Three more changes were tried on a 56-period run of the sine_tt deck at tt with 
   at tt gave the same search and DC mean as gear. The full sine_tt deck at tt, however, stopped at
   4.34 us with "timestep too small" and "trouble with node vrefn", the bench's reference node
   (2 ohm and 100 pF), so the decks keep gear.
+
+Start-up stop and shorter records
+---------------------------------
+
+With the strobe change, the full dc_fast deck at tt stopped at 1.94 ns, just after the supply ramp,
+with "timestep too small" at vrefp. The same deck ran through with the earlier clock generator, and
+also when cut to 6 ns, which lowers its largest step. The first strobe came 0.9 ns after the supply
+ramp, while the bias was still rising. The bench clock in ``modulator.spice`` (and in
+``mode_change``) now starts one period after the supply, and the deck then ran through. The release
+of rst_n stays at 2.25 periods, so the logic sees the same edges.
+
+A settle wait of 16 cycles in ``tune_sar`` in place of 32 was tried. In ``startup`` after the
+100 ns ramp (the earlier bench with stand-in loads), the larger common-mode error of the two OTAs
+was 376 mV after 8 cycles at ss_cold, 39 mV after 12 and 10.6 mV after 16, against 8.5 mV after
+24, and 20 mV, 9.9 mV and 8.6 mV at ff_cold. With 16 cycles, the full dc_fast deck (before the
+comparator's offset storage) found code 6 at tt, done at 426 ns against 626 ns, and code 1 at
+ss_cold, where the 32-cycle wait had found 2. rc_tune at every corner with both samples found the
+same codes with 16 and with 32 cycles. The wait stays at 32 cycles in this circuit, because at 16
+the common mode is still settling at ss_cold, and the saving is 16 periods of a 208-period DC deck.
+
+The DC benches read their codes from done + 16 rather than done + 32. On the two 16-cycle records
+above, the mean error read the same within one code in 128 (0.0000 or 0.2232 % FS) for every start
+from done + 8 to done + 48. With the code-0 trial a search can end 54 cycles after the release, so
+the DC decks are 208 periods long (216 before) and the sine 592 (632 before).
+
+A larger charge tolerance was tried again once the clock started late. With chgtol 1e-13, a
+48-period run with the search took 120 accepted time points and 696 Newton iterations a period at
+tt, against 232 and 1,186 with the default in a 24-period run with the code held, and it ran through
+at tt and ss_hot, where it had stopped in the first period before. The full runs still stopped: the
+sine_tt deck at tt at 264 ns and the dc_slow deck at tt at 9.2 us, both with "timestep too small".
+The decks keep the default.
 
 The solver settings were tried on the dc_fast deck that ``signoff sim`` writes, run directly in
 ngspice at tt with the code held at 6 (``ovr``), 16 to 48 periods, beside other runs. The trtol

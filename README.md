@@ -19,7 +19,9 @@ Each integration capacitor is a fixed part plus a 4-bit binary-weighted cmim arr
 1.33 of nominal. One `code_decoder` at the top level drives the gate lines of all six arrays. After
 reset, a mode change or the fall of `ovr`, `tune_sar` holds both integrators in reset, lets the bias
 and common-mode loops settle for 32 cycles and runs a four-bit search on the master replica, whose
-RC product is compared against one clock period. The code it finds sets every array. `mode`
+RC product is compared against one clock period. The code it finds sets every array. A search
+that ends on 0 is confirmed by one more trial at code 0. A result of 15, or a 0 that the trial does
+not confirm, is retried up to four times, after which `done` rises with `range` set. `mode`
 multiplies every integration capacitor by four for the slow mode, so each mode keeps its own RC
 product with the same resistors.
 
