@@ -23,7 +23,7 @@ vcmo cmo 0 pwl(0 {vcm} {tstep} {vcm} {tstep+0.1n} {vcm+0.01})
 * through the whole ramp costs over 20 CPU-minutes; the 100 ns ramp has it from zero supply
 vclk clks 0 pulse(0 {vdd} {tclk0} 50p 50p {tclk/2-50p} {tclk})
 rclk clks clk 50
-xclk clk ph1 ph2 bp dh pe peb stb stbb stbd ckr ckrb vdd 0 clkgen
+xclk clk ph1 ph2 bp dh stb stbb stbd ckr ckrb vdd 0 clkgen
 
 xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 vmir cm dmir 0

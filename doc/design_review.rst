@@ -144,7 +144,10 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
        conductance for int1's larger loss was not added, because rc_tune measures the slave across
        R1, where that loss does not show, and because it would make the master six times more
        sensitive to the OTA's offset. int1's loss of k1 is left to the loop design and the model.
-     - ``rc_tune`` at every corner with two samples: TUNED_FIGURES
+     - ``rc_tune`` at every corner with two samples, in the sign-off run of this change: fast
+       mode +0.5 to +4.1 % (code 2 at ss_cold, sample 1), slow mode -2.2 to +2.3 %. The fast-mode
+       errors are still all positive, about 1.4 % above the slow-mode errors at the same code, so
+       the stretch bound of 3 % is missed at ss_cold and the case stays partly open.
    * - 2
      - A legal code 0 (an RC product 25.6 to 31.7 % high, as at ss_hot) counted as a failed
        search and was retried until range rose.
@@ -152,7 +155,10 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
      - A final 0 is confirmed by one more trial at code 0. Only a master that is still too slow
        there, or a result of 15, is retried.
      - ``tests/cases/tune_sar_ends.sv`` in Icarus (``make test``): legal 0 after 36 cycles, an
-       out-of-range 0 and a 15 retried four times with range set. CODE0_FIGURE
+       out-of-range 0 and a 15 retried four times with range set. On transistors, a copy of the
+       rc_tune decks with the clock period scaled (not kept) ended on a confirmed 0 at ss_hot after
+       51.6 cycles, and with a target beyond code 0 on range after four attempts. No sign-off
+       search ends on 0 (ss_hot finds code 1).
    * - 3
      - The first OTA's DC gain: ota1_ac read 52.5 dB at ss_hot, a clocked run 48 dB.
      - high
