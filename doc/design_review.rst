@@ -76,18 +76,19 @@ First review
      - The CPU budget was low for about 1,200 transistors.
      - medium
      - The cost of one clock period is measured and each bench's time is given in the README.
-       One shared code decoder and leaner DAC latches and strobe lines took the circuit from
-       1,311 to 999 MOS. No looser solver setting held at every corner, and trapezoidal
-       integration stopped the sine. A strobe that ends on the falling clock edge saves 14 % and
-       waits for its mismatch samples (integration notes).
-     - Partly open. A whole-modulator period costs about 7.6 s of CPU at tt, and the clean-clone
-       CI run took 593 CPU-minutes (89 minutes on 8 cores), so the 200 CPU-minutes aimed at is not
+       One shared code decoder, leaner DAC latches and strobe lines, and the removal of the unused
+       preamplifier phases took the circuit from 1,311 to 995 MOS, and the strobe now ends with
+       the falling clock edge. No looser solver setting held on every full run, and the DC decks
+       and the sine were shortened to 208 and 592 periods (integration notes).
+     - Partly open. A fast period costs 1,111 Newton iterations (about 8 to 9 s of CPU), and
+       the sign-off runs add up to about 540 CPU-minutes, so the 200 CPU-minutes aimed at is not
        reached and the sine does not fit (``sim_cost`` in the pending list).
    * - 10
      - OTA1 cannot hold 50 dB into R2 = 20 kOhm, and the first integrator leaks inside the band.
      - high
      - R2 = 200 kOhm with a small array (k2 = 0.25) and gm1 of about 2 mS.
-     - ``ota1_ac`` (the ``ota1_dc_gain`` row)
+     - ``ota1_ac`` (the ``ota1_dc_gain`` row). Open again: with the summer's load the gain is
+       47.7 dB at ss_hot (review of the first circuit, case 3).
 
 Second review
 -------------
@@ -174,7 +175,8 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
        mode with 45 to 55 % duty).
      - high
      - Open: long resistors split into pieces and coefficients set by the mode pin.
-     - ``dc_slow_duty45`` at tt gives DUTY45_FIGURE; ``make loop`` at each mode's range is not run
+     - ``dc_slow_duty45`` at tt is built but has no figure yet; ``make loop`` at each mode's range
+       is not run
    * - 5
      - The comparator offset (about 5 mV sigma, 0.25 LSB) miscoded one quantizer_dc sample and
        gave bubbles in the whole modulator with mismatch.
@@ -184,7 +186,9 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
        sigma (0.11 LSB) at tt, against 1 mV aimed at: the latch's own offset, divided by a gain
        of about 4.5 at the strobe, is what is left. Same 39 MOS.
      - ``quantizer_dc`` at tt, ss_cold, ss_hot and ff_cold (every code decided); a sweep of three
-       comparators in five mismatch draws, run outside the project; MISMATCH_FIGURES
+       comparators in five mismatch draws, run outside the project; dc_fast and dc_slow with three
+       mismatch samples each in the sign-off run, with no bubble and a mean error of at most
+       +0.45 % FS, where the earlier comparator gave bubbles in sample 1
    * - 6
      - ota1_ac and startup loaded their blocks with stand-ins and bench phases.
      - medium

@@ -158,6 +158,11 @@ Trim set for an old loss
    near a code edge (code 2 at ss_cold, +4.35 % in fast mode). The trim is now 1.22 %, one
    value for both modes, because the loss does not differ by mode.
 
+   In the sign-off run of commit 874f48f the fast-mode tuned errors were still all positive,
+   +0.5 to +4.1 % (code 2 at ss_cold in sample 1), and about 1.4 % above the slow-mode errors at
+   the same code (-2.2 to +2.3 %). Both rows are met, but the fast mode still sits high at the
+   slaves, so the difference between the modes is not yet explained.
+
 Legal code 0 taken as a failure
    The search treated a result of 0 like a result of 15 and retried it, although code 0 is the
    right code for RC products from +25.6 % to +31.7 % at code 6. Such a search took 192 cycles

@@ -30,41 +30,47 @@ product with the same resistors.
 Every figure below comes from ngspice on the schematic netlists (no layout yet). A row marked
 pending is listed in `signoff/pending` with its reason.
 
-Figures marked CI come from `signoff run signoff/scribetune.toml` in the clean-clone run of
-`.ci/run` on 2026-12-20 at commit 81d6bd1, each the worst over the corners and samples that its
-row names. The run ended SIGNOFF OPEN, and every figure equals that of the earlier run at
-883941b, whose circuit is the same.
+Figures marked sign-off come from `signoff run signoff/scribetune.toml` on this machine at commit
+874f48f, the circuit of this landing, each the worst over the corners and samples that its row
+names. The start-up figures come from `signoff sim` of the same bench at every corner after its
+clock generator ports were mended (commit bd18930).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| RC product after tuning, fast mode | within 5 % | +4.35 % | ss_cold, sample 2 | met (CI, schematic) |
-| RC product after tuning, slow mode | within 5 % | +2.25 % | ss_cold, sample 2 | met (CI, schematic) |
-| RC product at the nominal code, fast and slow (reported) | none | -19.4 to +24.9 % | ff_cold to ss_hot | reported (CI, schematic) |
-| RC product after tuning within 3 %, fast and slow (stretch) | within 3 % | +4.35 and +2.25 % | ss_cold, sample 2 | fast missed, slow met (CI, schematic) |
-| First OTA unity-gain bandwidth, with its integrator load | at least 150 MHz | 169.8 MHz | ss_cold | met (CI, schematic) |
-| First OTA DC gain | at least 50 dB | 52.5 dB | ss_hot | met (CI, schematic) |
-| First OTA phase margin | at least 55 deg | 78.8 deg | ff_cold | met (CI, schematic) |
-| Second OTA phase margin | at least 55 deg | 59.9 deg | ff_cold | met (CI, schematic) |
-| Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold | met (CI, schematic) |
-| Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
-| OTA output common-mode error after start-up | at most 20 mV | 8.6 mV | ff_cold | met (CI, schematic) |
-| DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | +0.22 % FS | tt (also ss_hot, ss_cold) | met (CI, schematic) |
-| DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | 0.00 % FS | every corner | met (CI, schematic) |
-| DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | 0.00 % FS in samples 2 and 3 | tt | pending: sample 1's record holds a bubble that the post script refuses |
-| DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | -0.22 % FS in sample 2 | tt | pending: three bubbles in sample 1, and sample 3 stops with "timestep too small" |
-| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 57.5 dB outside CI | tt | pending: the run times out in CI |
-| Fast-mode power, tt | at most 5 mW | 1.94 mW outside CI | tt | pending: measured by the sine, which times out in CI |
+| RC product after tuning, fast mode | within 5 % | +4.14 % | ss_cold, sample 1 | met (sign-off, schematic) |
+| RC product after tuning, slow mode | within 5 % | +2.27 % | ss_cold, sample 1 | met (sign-off, schematic) |
+| RC product at the nominal code, fast and slow (reported) | none | -19.3 to +25.3 % | ff_cold to ss_hot | reported (sign-off, schematic) |
+| RC product after tuning within 3 %, fast and slow (stretch) | within 3 % | +4.14 and +2.27 % | ss_cold, sample 1 | fast missed, slow met (sign-off, schematic) |
+| First OTA unity-gain bandwidth, with its integrator load | at least 150 MHz | 155.1 MHz | ss_cold | met (sign-off, schematic) |
+| First OTA DC gain, with the summer's load | at least 50 dB | 47.7 dB | ss_hot | pending: missed at ss_hot and ss_cold (49.7 dB) |
+| First OTA phase margin | at least 55 deg | 83.4 deg | ff_cold | met (sign-off, schematic) |
+| Second OTA phase margin | at least 55 deg | 59.9 deg | ff_cold | met (sign-off, schematic) |
+| Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold | met (sign-off, schematic) |
+| Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (`signoff sim`, schematic) |
+| OTA output common-mode error after start-up | at most 20 mV | 9.6 mV | ff_cold | met (`signoff sim`, schematic) |
+| DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | +0.22 % FS | tt and ss_cold | met (sign-off, schematic) |
+| DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | +0.22 % FS | tt and ss_hot | met (sign-off, schematic) |
+| DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | +0.45 % FS | tt, sample 2 | met (sign-off, schematic) |
+| DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | +0.45 % FS | tt, sample 2 | met (sign-off, schematic) |
+| SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 57.5 dB outside CI, earlier circuit | tt | pending: the run times out in CI |
+| Fast-mode power, tt | at most 5 mW | 1.94 mW outside CI, earlier circuit | tt | pending: measured by the sine, which times out in CI |
 | Model agreement and model SNDR | | none | | pending: the model is not built |
 | Tuning logic bench, reset test and flow | | none | | pending: not built |
 
-The searches end on the codes expected: 6 at tt, 1 at ss_hot, 1 or 2 at ss_cold and 12 or 13 at
-ff_cold. The whole modulator finds the same codes (6, 1, 2 and 13 in fast mode) and converts at
-every corner.
+The first OTA's DC gain was read as 52.5 dB at ss_hot before `ota1_ac` carried the summer's load.
+The summer resets its x1 capacitors to vcm every period, which loads each OTA output with about
+160 kOhm at 80 MHz, and with that load the bench agrees with a clocked closed-loop run (48 dB).
+No sizing of the cell alone reached 50 dB (`doc/notes/ota.rst`), so the row stays open.
+
+The searches end on the codes expected: 6 at tt, 1 at ss_hot, 1 or 2 at ss_cold and 13 at
+ff_cold in rc_tune. The whole modulator finds 6, 1, 1 and 12 in fast mode and 6, 1, 2 and 13 in
+slow mode, done at 626 ns in fast mode and 2,501 ns in slow mode, and converts at every corner.
 
 The whole-modulator sine does not fit in CI, so its figures come from the sine_tt deck that
-CI's `signoff run` wrote at tt for commit 883941b, whose circuit and deck are those of this
-landing, run to its end in ngspice outside signoff and read by `benches/post_codes.py`. That run
-is not a sign-off figure.
+CI's `signoff run` wrote at tt for commit 883941b, run to its end in ngspice outside signoff and
+read by `benches/post_codes.py`. That circuit predates the comparator's offset storage, the
+strobe that ends with the clock and the master trim of this landing, and its record was read from
+done + 64. It is not a sign-off figure, and a run of the present circuit is not yet made.
 
 | Figure, sine_tt at tt, run outside CI | Value |
 |---|---|
@@ -87,44 +93,48 @@ Block figures outside the rows, on the schematic:
 
 | Bench | Corner | Figures | Run |
 |---|---|---|---|
-| `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided | `signoff sim` |
+| `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided; latch decision 2.43 ns (tt) and 3.05 ns (ss_cold) after the rising edge | `signoff sim` |
+| comparator offset | tt | 2.3 mV sigma (0.11 LSB) over 15 comparators in five mismatch draws, against 5.3 mV before the offset storage | a sweep deck outside the project; no bench yet |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
+| `dc_slow_duty45` | tt | no figure yet: the run of this change, at low priority beside the sign-off run, timed out at 60 minutes (`duty_runs` in the pending list) | `signoff sim` |
 
 ## Simulation cost
 
 Device evaluation of the PSP transistors through OSDI is most of the CPU of a whole-modulator run,
 so the cost of a clock period is the MOS count times the Newton iterations of the period. The
-circuit has 999 MOS (1,311 before the shared decoder and the leaner DAC latches and strobe lines).
-The decks keep ngspice's default truncation tolerances, KLU, reltol 2e-3 and trtol at the 1 that
-the XSPICE pins of `tune_sar` force; every looser setting tried stopped with "timestep too small"
-at some corner (`doc/notes/integration.rst`). Trapezoidal integration saved a fifth but stopped the
-full sine at tt, and a strobe that ends on the falling clock edge saved 14 % in a 56-period run but
-is not yet in the circuit, because its mismatch samples have not been run.
+circuit has 995 MOS (1,311 before the shared decoder, the leaner DAC latches and strobe lines, and
+the removal of the unused preamplifier phases). The decks keep ngspice's default truncation
+tolerances, KLU, reltol 2e-3 and trtol at the 1 that the XSPICE pins of `tune_sar` force. Every
+looser setting tried stopped with "timestep too small" on some full run (`doc/notes/integration.rst`).
 
-| Run, outside CI beside other runs | Periods | CPU | CPU a period |
+One clock period in steady state, with the code held at 6 (`ovr`) and +0.5 FS in, run in ngspice
+on the deck that `signoff sim` writes, beside 8 to 12 other runs on this 8-core machine:
+
+| Mode | Periods timed | Accepted time points a period | Newton iterations a period | CPU a period |
+|---|---|---|---|---|
+| fast, 80 MHz | 24 | 210 | 1,111 | 9.2 s |
+| slow, 20 MHz | 16 | 235 | 1,285 | 10.4 s |
+
+The same fast-mode run took 7.6 s a period and 1,186 iterations before the strobe change and the
+removal of the preamplifier phases, beside 7 other runs. The CPU of an iteration grows with the
+machine's load, so the iteration count is the better measure of the circuit. The whole-modulator
+runs of the sign-off run at 874f48f, one job a core, took these wall times at about 83 % of a core:
+
+| Bench | Runs | Periods | Time of one run |
 |---|---|---|---|
-| dc_fast, tt | 216 | 1,652 s | 7.6 s |
-| dc_fast, ss_hot and ff_cold | 216 | 1,625 and 1,664 s | 7.6 s |
-| dc_slow, tt | 216 | 2,008 s | 9.3 s |
-| sine_tt, tt | 632 | 6,046 s | 9.6 s |
-| sine_tt, tt, largest step period/50, beside the CI run | 632 | about 5,900 s | 9.3 s |
+| ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
+| startup | 4 corners | | about 8 minutes |
+| rc_tune | 4 corners x 2 samples | a search and a slave run in each mode | 14 to 16 minutes |
+| dc_fast | 4 corners and 3 samples at tt | 208 | 30 to 33 minutes (capped at 60) |
+| dc_slow | 4 corners and 3 samples at tt | 208 | 32 to 34 minutes (capped at 60) |
+| sine_tt | tt | 592 | capped at 30 minutes, times out (needs about 90) |
 
-The first sine run and the three dc_fast runs of this table had a largest step of period/4, and the dc_slow
-run period/50, as every committed deck has now.
-
-The whole `.ci/run` of commit 81d6bd1 took 89 minutes on this 8-core machine and 593 CPU-minutes
-(user and system time of all its processes, beside one other ngspice run), against the 200
-CPU-minutes aimed at, so it would not finish on a 2-core machine. The times below are from the run
-of 883941b (80 minutes, 578 CPU-minutes), one job a core.
-
-| Bench | Runs in CI | Time of one run in CI |
-|---|---|---|
-| ota1_ac, ota2_ac, master_ac, startup | 4 corners each | under 2 minutes |
-| rc_tune | 4 corners x 2 samples | 13 to 14 minutes |
-| dc_fast, dc_slow | 4 corners and 3 samples at tt each | 29 to 33 minutes (capped at 60) |
-| sine_tt | tt | capped at 30 minutes, times out (needs about 100) |
+A dc_fast run therefore costs about 7.7 s of CPU a period and a dc_slow run about 8.0 s. The whole
+`.ci/run` of commit 81d6bd1 took 89 minutes and 593 CPU-minutes, against the 200 CPU-minutes aimed
+at, so it would not finish on a 2-core machine (`sim_cost` in the pending list). The runs of the
+table above add up to about 540 CPU-minutes, so this landing stays near that figure.
 
 ## Use
 
