@@ -81,7 +81,7 @@ First review
        the falling clock edge. No looser solver setting held on every full run, and the DC decks
        and the sine were shortened to 208 and 592 periods (integration notes).
      - Partly open. A fast period costs 1,111 Newton iterations (about 8 to 9 s of CPU), and
-       the sign-off runs add up to about 540 CPU-minutes, so the 200 CPU-minutes aimed at is not
+       the clean-clone CI run of 492f113 took 494 CPU-minutes, so the 200 CPU-minutes aimed at is not
        reached and the sine does not fit (``sim_cost`` in the pending list).
    * - 10
      - OTA1 cannot hold 50 dB into R2 = 20 kOhm, and the first integrator leaks inside the band.
@@ -175,8 +175,8 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
        mode with 45 to 55 % duty).
      - high
      - Open: long resistors split into pieces and coefficients set by the mode pin.
-     - ``dc_slow_duty45`` at tt is built but has no figure yet; ``make loop`` at each mode's range
-       is not run
+     - ``dc_slow_duty45`` at tt, run to its end outside signoff: code 6, 0.00 % FS; ``make loop``
+       at each mode's range is not run
    * - 5
      - The comparator offset (about 5 mV sigma, 0.25 LSB) miscoded one quantizer_dc sample and
        gave bubbles in the whole modulator with mismatch.

@@ -98,7 +98,7 @@ Block figures outside the rows, on the schematic:
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
-| `dc_slow_duty45` | tt | no figure yet: the run of this change, at low priority beside the sign-off run, timed out at 60 minutes (`duty_runs` in the pending list) | `signoff sim` |
+| `dc_slow_duty45` | tt | code 6, done at 2,501 ns, mean error 0.00 % FS, 1,538 CPU-s | the deck that `signoff sim` wrote at commit 874f48f, run to its end in ngspice after its `signoff sim` run timed out at low priority beside the sign-off run |
 
 ## Simulation cost
 
@@ -132,9 +132,10 @@ runs of the sign-off run at 874f48f, one job a core, took these wall times at ab
 | sine_tt | tt | 592 | capped at 30 minutes, times out (needs about 90) |
 
 A dc_fast run therefore costs about 7.7 s of CPU a period and a dc_slow run about 8.0 s. The whole
-`.ci/run` of commit 81d6bd1 took 89 minutes and 593 CPU-minutes, against the 200 CPU-minutes aimed
-at, so it would not finish on a 2-core machine (`sim_cost` in the pending list). The runs of the
-table above add up to about 540 CPU-minutes, so this landing stays near that figure.
+`.ci/run` of commit 492f113 on a clean clone took 77 minutes on this 8-core machine and 494
+CPU-minutes (user and system time from `/usr/bin/time -v`), against 89 minutes and 593 CPU-minutes
+for commit 81d6bd1. That is still well above the 200 CPU-minutes aimed at, so it would not finish on
+a 2-core machine (`sim_cost` in the pending list).
 
 ## Use
 
