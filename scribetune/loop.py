@@ -1,7 +1,8 @@
 """Loop design of the second-order CIFF modulator with a delayed NRZ DAC.
 
-Run as `python3 -m scribetune.loop` to print the coefficients, the peak NTF gain and the
-stable amplitude of each mode at its delay, and the peak SQNR with ideal blocks.
+Run as `python3 -m scribetune.loop` to print, for each mode, the coefficients designed for its own
+delay range, the peak NTF gain and the stable amplitude at both ends of the range, and the peak
+SQNR, next to the same figures for the single coefficient set that the summer has today.
 """
 
 import argparse
@@ -13,6 +14,10 @@ from . import spectrum
 LEVELS = 8
 OSR = {"fast": 16, "slow": 32}
 CLOCK_HZ = {"fast": 80e6, "slow": 20e6}
+K2 = 0.25
+
+# the summer's weights today, one set for both modes (quantizer notes)
+BUILT_DESIGN_DELAY = 0.46
 
 
 def coefficients(delay):
@@ -23,6 +28,14 @@ def coefficients(delay):
     b = 1.0
     c = 2.0 - a * (1 - delay) - (1 - delay) ** 2 / 2
     return a, b, c
+
+
+def summer_weights(delay, k1=1.0, k2=K2):
+    """Summer weights c1, c2 and direct-path c for a design delay and the integrators' k1 and k2."""
+    if k1 <= 0 or k2 <= 0:
+        raise ValueError(f"k1 {k1} and k2 {k2} must be positive")
+    a, b, c = coefficients(delay)
+    return a / k1, b / (k1 * k2), c
 
 
 def loop_filter(z, a, b, c, delay):
@@ -48,85 +61,152 @@ def peak_ntf_gain(a, b, c, delay, points=4096):
     return float(gain.max()), stable
 
 
-def simulate(amplitude, cycles, mode, delay_design, delay_real, c0=1.0, k1=1.0, k2=0.25, steps=32, dc=None):
-    """Time-stepped loop with ideal blocks. Returns the levels, and the largest |x1| and |x2| in FS."""
-    a, b, c = coefficients(delay_design)
-    c1, c2 = a / k1, b / (k1 * k2)
+def k1_loss(mode, ugbw_hz, k1=1.0):
+    """Fraction of k1 that int1 loses to its OTA: the OTA adds G/w_u to C1, with G = 2/R1 at the
+    virtual ground (input resistor and DAC units), so k1 falls by about 2*k1/(w_u*T)."""
+    if ugbw_hz <= 0:
+        raise ValueError(f"the unity-gain bandwidth {ugbw_hz} Hz must be positive")
+    return 2 * k1 * CLOCK_HZ[mode] / (2 * np.pi * ugbw_hz)
+
+
+def simulate(amplitude, cycles, mode, weights, delay, k1=1.0, k2=K2, r2_delay=0.0, c0=1.0, steps=32, dc=None):
+    """Time-stepped loop with ideal blocks but for the real DAC delay, int1's real k1 and R2's delay.
+
+    amplitude may be an array, one loop for each entry. Returns the levels (cycles x entries),
+    the largest |x1| and |x2| and the largest quantizer overload, each in FS and for each entry.
+    R2's distributed delay is taken as a pure delay of x1 into int2, in whole sub-steps.
+    """
+    c1, c2, c = weights
+    amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
     record = spectrum.coherent_frequency(CLOCK_HZ[mode], cycles, CLOCK_HZ[mode] / (2 * OSR[mode]) / 5)
     tone = record / CLOCK_HZ[mode]
-    x1 = x2 = 0.0
-    previous = current = 0.0
-    levels = np.empty(cycles)
-    peak1 = peak2 = overload = 0.0
-    switch = int(round(delay_real * steps))
+    x1 = np.zeros_like(amplitude)
+    x2 = np.zeros_like(amplitude)
+    previous = np.zeros_like(amplitude)
+    levels = np.empty((cycles, amplitude.size))
+    peak1 = np.zeros_like(amplitude)
+    peak2 = np.zeros_like(amplitude)
+    overload = np.zeros_like(amplitude)
+    switch = int(round(delay * steps))
+    lag = int(round(r2_delay * steps))
+    history = [np.zeros_like(amplitude)] * lag
     for n in range(cycles):
         u = dc if dc is not None else amplitude * np.sin(2 * np.pi * tone * n)
         y = c0 * u + c1 * x1 + c2 * x2 - c * previous
         level = np.clip(np.round((y * (LEVELS - 1) + (LEVELS - 1)) / 2), 0, LEVELS - 1)
         current = (2 * level - (LEVELS - 1)) / (LEVELS - 1)
         levels[n] = current
-        overload = max(overload, abs(y - current))
+        overload = np.maximum(overload, np.abs(y - current))
         for step in range(steps):
             t = n + (step + 0.5) / steps
             drive = dc if dc is not None else amplitude * np.sin(2 * np.pi * tone * t)
             dac = previous if step < switch else current
-            x2 += k2 / steps * x1
-            x1 += k1 / steps * (drive - dac)
+            history.append(x1)
+            x2 = x2 + k2 / steps * history.pop(0)
+            x1 = x1 + k1 / steps * (drive - dac)
         previous = current
-        peak1, peak2 = max(peak1, abs(x1)), max(peak2, abs(x2))
+        peak1, peak2 = np.maximum(peak1, np.abs(x1)), np.maximum(peak2, np.abs(x2))
     return levels, peak1, peak2, overload, record
 
 
-def peak_sqnr(mode, delay_design, delay_real, cycles=4096, amplitudes=(0.5, 0.63, 0.708)):
-    best = (-np.inf, 0.0)
-    for amplitude in amplitudes:
-        levels, _, _, _, tone = simulate(amplitude, cycles, mode, delay_design, delay_real)
-        value = spectrum.sndr_db(levels, CLOCK_HZ[mode], CLOCK_HZ[mode] / (2 * OSR[mode]), tone)
-        best = max(best, (value, amplitude))
-    return best
+def stable_amplitude(mode, weights, delay, cycles=2048, **plant):
+    """Largest sine amplitude in FS (steps of 0.01) below the first at which the quantizer overloads."""
+    amplitudes = np.arange(1, 101) / 100
+    _, _, _, overload, _ = simulate(amplitudes, cycles, mode, weights, delay, **plant)
+    over = np.nonzero(overload > 1 / (LEVELS - 1) + 1e-9)[0]
+    first = over[0] if over.size else amplitudes.size
+    return float(amplitudes[first - 1]) if first else 0.0
 
 
-def stable_amplitude(mode, delay_design, delay_real, cycles=2048):
-    """Largest sine amplitude in FS (steps of 0.01) at which the quantizer never overloads."""
-    found = 0.0
-    for amplitude in np.arange(0.01, 1.0001, 0.01):
-        _, _, _, overload, _ = simulate(amplitude, cycles, mode, delay_design, delay_real)
-        if overload > 1 / (LEVELS - 1) + 1e-9:
-            break
-        found = float(amplitude)
-    return found
-
-
-def swings(mode, delay_design, delay_real, amplitude, cycles=2048):
+def swings(mode, weights, delay, amplitude, cycles=2048, **plant):
     """Largest |x1| and |x2| in FS for a sine of the given amplitude."""
-    _, peak1, peak2, _, _ = simulate(amplitude, cycles, mode, delay_design, delay_real)
-    return peak1, peak2
+    _, peak1, peak2, _, _ = simulate(amplitude, cycles, mode, weights, delay, **plant)
+    return float(peak1[0]), float(peak2[0])
+
+
+def peak_sqnr(mode, weights, delay, cycles=4096, amplitudes=(0.5, 0.63, 0.708), **plant):
+    """Best SQNR in the band over a few amplitudes, and the amplitude that gave it."""
+    levels, _, _, _, tone = simulate(np.array(amplitudes), cycles, mode, weights, delay, **plant)
+    values = [spectrum.sndr_db(levels[:, k], CLOCK_HZ[mode], CLOCK_HZ[mode] / (2 * OSR[mode]), tone)
+              for k in range(len(amplitudes))]
+    best = int(np.argmax(values))
+    return values[best], amplitudes[best]
+
+
+def design_for_range(mode, low, high, k1_design=1.0, candidates=None, cycles=2048, margin=0.65, **plant):
+    """Design delay for the range [low, high]: of the designs that stay stable up to margin FS at
+    both ends, the one whose worse end has the higher SQNR at 0.5 FS. Returns the delay, its worse
+    stable amplitude and its worse SQNR; the delay is None when no design is stable enough."""
+    if not low <= high:
+        raise ValueError(f"the delay range {low} to {high} is empty")
+    if candidates is None:
+        candidates = np.round(np.arange(0.30, 0.72, 0.02), 2)
+    candidates = np.asarray(candidates, dtype=float)
+    weights = np.array([summer_weights(delay, k1_design) for delay in candidates]).T
+    amplitudes = np.arange(1, 101) / 100
+    grid = np.repeat(weights, amplitudes.size, axis=1)
+    stable = np.full(candidates.size, np.inf)
+    sqnr = np.full(candidates.size, np.inf)
+    band = CLOCK_HZ[mode] / (2 * OSR[mode])
+    for end in (low, high):
+        _, _, _, overload, _ = simulate(np.tile(amplitudes, candidates.size), cycles, mode, grid, end, **plant)
+        over = (overload > 1 / (LEVELS - 1) + 1e-9).reshape(candidates.size, amplitudes.size)
+        first = np.where(over.any(axis=1), over.argmax(axis=1), amplitudes.size)
+        stable = np.minimum(stable, np.where(first > 0, amplitudes[first - 1], 0.0))
+        levels, _, _, _, tone = simulate(np.full(candidates.size, 0.5), cycles, mode, weights, end, **plant)
+        values = [spectrum.sndr_db(levels[:, k], CLOCK_HZ[mode], band, tone) for k in range(candidates.size)]
+        sqnr = np.minimum(sqnr, values)
+    allowed = np.nonzero(stable >= margin)[0]
+    if not allowed.size:
+        return None, float(stable.max()), float("nan")
+    best = allowed[np.argmax(sqnr[allowed])]
+    return float(candidates[best]), float(stable[best]), float(sqnr[best])
+
+
+def report(mode, label, weights, design_delay, ends, plant, cycles):
+    c1, c2, c = weights
+    print(f"{mode}_{label}_design_delay = {design_delay:.3f}")
+    print(f"{mode}_{label}_weights_c1_c2_c = {c1:.4f} {c2:.4f} {c:.4f}")
+    a, b, _ = coefficients(design_delay)
+    for end, delay in zip(("low", "high"), ends):
+        gain, stable = peak_ntf_gain(a, b, c, delay)
+        print(f"{mode}_{label}_{end}_delay = {delay:.3f}")
+        print(f"{mode}_{label}_{end}_peak_ntf_gain_ideal_k1 = {gain:.3f}")
+        print(f"{mode}_{label}_{end}_ntf_stable_ideal_k1 = {int(stable)}")
+        print(f"{mode}_{label}_{end}_stable_amplitude_fs = {stable_amplitude(mode, weights, delay, **plant):.2f}")
+        peak1, peak2 = swings(mode, weights, delay, 0.5, **plant)
+        print(f"{mode}_{label}_{end}_x1_swing_fs_at_half_fs = {peak1:.3f}")
+        print(f"{mode}_{label}_{end}_x2_swing_fs_at_half_fs = {peak2:.3f}")
+    middle = sum(ends) / 2
+    sqnr, amplitude = peak_sqnr(mode, weights, middle, cycles, **plant)
+    print(f"{mode}_{label}_peak_sqnr_db = {sqnr:.2f}")
+    print(f"{mode}_{label}_peak_sqnr_amplitude_fs = {amplitude:.2f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--design-delay", type=float, default=0.46)
-    parser.add_argument("--fast-delay", type=float, default=0.58)
-    parser.add_argument("--slow-delay", type=float, default=0.52)
+    parser.add_argument("--fast-range", type=float, nargs=2, default=(0.52, 0.68), metavar=("LOW", "HIGH"),
+                        help="fast-mode DAC delay range in periods")
+    parser.add_argument("--slow-range", type=float, nargs=2, default=(0.47, 0.58), metavar=("LOW", "HIGH"),
+                        help="slow-mode DAC delay range in periods")
+    parser.add_argument("--ugbw-mhz", type=float, default=250.0, help="ota1 unity-gain bandwidth at typical")
+    parser.add_argument("--r2-delay-ns", type=float, default=3.0, help="distributed delay of R2")
     parser.add_argument("--cycles", type=int, default=4096)
     args = parser.parse_args()
-    a, b, c = coefficients(args.design_delay)
-    print(f"design_delay = {args.design_delay:.3f}")
-    print(f"coefficient_a = {a:.4f}")
-    print(f"coefficient_b = {b:.4f}")
-    print(f"coefficient_c = {c:.4f}")
-    for mode, delay in (("fast", args.fast_delay), ("slow", args.slow_delay)):
-        gain, stable = peak_ntf_gain(a, b, c, delay)
-        sqnr, amplitude = peak_sqnr(mode, args.design_delay, delay, args.cycles)
-        print(f"{mode}_delay = {delay:.3f}")
-        print(f"{mode}_peak_ntf_gain = {gain:.3f}")
-        print(f"{mode}_ntf_stable = {int(stable)}")
-        print(f"{mode}_stable_amplitude_fs = {stable_amplitude(mode, args.design_delay, delay):.2f}")
-        peak1, peak2 = swings(mode, args.design_delay, delay, 0.5)
-        print(f"{mode}_x1_swing_fs_at_half_fs = {peak1:.3f}")
-        print(f"{mode}_x2_swing_fs_at_half_fs = {peak2:.3f}")
-        print(f"{mode}_peak_sqnr_db = {sqnr:.2f}")
-        print(f"{mode}_peak_sqnr_amplitude_fs = {amplitude:.2f}")
+
+    print(f"ugbw_mhz = {args.ugbw_mhz:.1f}")
+    print(f"r2_delay_ns = {args.r2_delay_ns:.2f}")
+    for mode, ends in (("fast", tuple(args.fast_range)), ("slow", tuple(args.slow_range))):
+        loss = k1_loss(mode, args.ugbw_mhz * 1e6)
+        plant = {"k1": 1 - loss, "r2_delay": args.r2_delay_ns * 1e-9 * CLOCK_HZ[mode]}
+        print(f"{mode}_k1_effective = {plant['k1']:.4f}")
+        print(f"{mode}_r2_delay_t = {plant['r2_delay']:.3f}")
+        report(mode, "built", summer_weights(BUILT_DESIGN_DELAY), BUILT_DESIGN_DELAY, ends, plant, args.cycles)
+        delay, _, _ = design_for_range(mode, *ends, k1_design=plant["k1"], **plant)
+        if delay is None:
+            print(f"{mode}_own_design_delay = none: no design keeps 0.65 FS stable at both ends")
+            continue
+        report(mode, "own", summer_weights(delay, plant["k1"]), delay, ends, plant, args.cycles)
 
 
 if __name__ == "__main__":
