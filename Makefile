@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists check test sim spectrum loop clean
+.PHONY: all netlists check test sim spectrum loop crossings clean
 
 # one ngspice run a core, each on one thread
 SIGNOFF_JOBS ?= $(shell nproc)
@@ -39,6 +39,11 @@ spectrum:
 
 loop:
 	$(PYTHON) -m scribetune.loop
+
+# each block's shortest bench at the crossed corners, outside sign-off (corners notes)
+CROSSING_BENCHES ?= ota1_ac ota2_ac master_ac quantizer_dc switches dac_mismatch
+crossings: all
+	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES)
 
 check: all test
 	@echo "open items, from signoff/pending:"
