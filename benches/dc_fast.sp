@@ -4,4 +4,5 @@ dc_fast: whole modulator on transistors, fast mode, +0.5 FS DC input
 
 .param period=12.5n duty=0.5 fast=1
 .include dc_input.spice
+.include record.spice
 .end

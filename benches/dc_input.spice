@@ -8,4 +8,3 @@ vinn inn_s 0 {vcm-0.2}
 * loop to settle, 128 codes and margin
 .param stop={208*period}
 .tran {period/100} {stop} 0 {period/50}
-.include record.spice
