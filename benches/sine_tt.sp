@@ -14,12 +14,25 @@ vinn inn_s 0 sin({vcm} -0.2 {tone})
 .param stop={592*period}
 .tran {period/100} {stop} 0 {period/50}
 
-* power from the supply and the references over the record
+* power from the supply and the references over the record. The measures run in .control after
+* the resume, because a netlist .meas is taken at the stop on done and its param line is then lost.
 .save i(vsup) i(vrefp_src) i(vrefn_src) i(vcm_src)
-.meas tran isup avg i(vsup) from={stop-512*period} to={stop}
-.meas tran irefp avg i(vrefp_src) from={stop-512*period} to={stop}
-.meas tran irefn avg i(vrefn_src) from={stop-512*period} to={stop}
-.meas tran icm avg i(vcm_src) from={stop-512*period} to={stop}
-.meas tran power_mw param='-1e3*(isup*vdd + irefp*vrefp + irefn*vrefn + icm*vcm)'
-.include record.spice
+.csparam start={stop-512*period}
+.csparam stop={stop}
+* vdd, vrefp, vrefn and vcm also name nodes, whose vectors would shadow these
+.csparam supply={vdd}
+.csparam refp={vrefp}
+.csparam refn={vrefn}
+.csparam common={vcm}
+.include record_resume.spice
+
+.control
+meas tran isup avg i(vsup) from=$&start to=$&stop
+meas tran irefp avg i(vrefp_src) from=$&start to=$&stop
+meas tran irefn avg i(vrefn_src) from=$&start to=$&stop
+meas tran icm avg i(vcm_src) from=$&start to=$&stop
+let power_mw = -1e3*(isup*supply + irefp*refp + irefn*refn + icm*common)
+print power_mw
+quit
+.endc
 .end
