@@ -144,6 +144,110 @@ that no smaller step can satisfy. Replacing the kit's cmim or rppd by a plain el
 ss_hot stop of chgtol 1e-13 out of the first 1.2 periods, which points at a trajectory this
 sensitive rather than at one model.
 
+Loop from done at trtol 7
+-------------------------
+
+The sine_tt deck runs the search at trtol 1 and the loop from done at trtol 7, both with gear.
+``benches/record_resume.spice`` stops the transient when done rises (``stop when v(done) > 0.5``,
+``run``), raises trtol (``set xtrtol=7``) and resumes (``resume``). Three pulse sources that drive
+only their own resistors force time points every 0.25 ns from 1.25 to 4 ns after each clock edge,
+where the strobe chain switches and the comparators latch. Without them a large step at trtol 7
+lands in the strobe edge and the run stops with "timestep too small", and a single window from
+1.5 to 2.25 ns did not cover ss_cold. The DC decks keep trtol 1 through ``benches/record.spice``,
+and both files take the solver options and saved vectors from ``benches/solver.spice``.
+
+Two ngspice behaviours shape the deck. A netlist ``.meas`` is evaluated at the stop on done, over a
+window that has not been simulated yet, and its param line is then lost, so sine_tt measures the
+supply and reference currents with ``meas`` in ``.control`` after the resume, over the same window
+and with the same power formula. Batch mode also runs a resumed transient a second time from the
+start, so a deck with this control ends with ``quit``.
+
+The setting was checked on the full dc_fast deck at tt against trtol 1. The dc_fast_resume bench
+is dc_fast with this control, run by ``signoff sim``. The trtol 1 run is the deck that
+``signoff sim`` wrote for it, with the control of ``record.spice`` and the comb removed, run in
+ngspice. Both ran side by side with the sine and 4 to 7 other runs on the 8-core machine, and both
+records were read by ``benches/post_codes.py``.
+
+.. list-table:: dc_fast at tt, search at trtol 1, loop at trtol 1 or 7
+   :header-rows: 1
+
+   * - Figure
+     - trtol 1
+     - trtol 7 from done
+   * - Search code
+     - 6
+     - 6
+   * - Done
+     - 626.113 ns
+     - 626.128 ns
+   * - Mean error of 128 codes
+     - 0.2232 % FS
+     - 0.2232 % FS
+   * - Codes at levels 4, 5 and 6
+     - 7, 81 and 40
+     - 5, 85 and 38
+   * - Newton iterations, whole run
+     - 207,749 (999 a period)
+     - 165,128 (794 a period)
+   * - Newton iterations up to done
+     - not recorded
+     - 58,873 (operating point included)
+   * - Newton iterations a period after done
+     - about 940
+     - 672
+   * - Analysis time reported by ngspice
+     - 2,809 s
+     - 2,278 s
+
+The trtol 1 figure after done takes its iterations up to done as equal to those of the other run.
+The codes differ sample by sample, as a chaotic loop's do, with the same mean. The iterations a
+period after done are the figure that carries over to the sine, and at 672 against about 940 the
+loop costs about 30 % less.
+
+The integrator states were compared on a held-code run at tt, made from the same written deck
+with ovr at vdd and ovr_code at 6 through the bench's vovr sources, +0.5 FS in and 48 periods. It
+ran once at trtol 1 without the comb and once with this control, which raised trtol when done rose
+4 periods in (51.1 ns in both). The states are the differential outputs of int1 (x1p less x1n) and
+int2 (x2p less x2n), against the 0.8 V full scale.
+
+.. list-table:: Held code 6 at tt, trtol 7 from done against trtol 1
+   :header-rows: 1
+
+   * - Figure
+     - int1
+     - int2
+   * - Largest difference over the 13 periods before the codes first differ
+     - 0.75 mV
+     - 2.5 mV
+   * - Largest difference over the 40 periods from done
+     - 200 mV
+     - 47 mV
+   * - Largest difference once the states meet again (periods 22 and 29 to 32)
+     - 1.0 mV
+     - 4.9 mV
+
+From the 13th period after done, single decisions near a threshold go the other way, and each
+moves the states by about one feedback step until the two runs meet again. 20 of the 40 codes
+after done differ, each by one level, and their mean is 5.275 at trtol 1 and 5.300 with the raised
+setting (5.25 is ideal). The trtol 1 run took 50,415 Newton iterations (about 970 a period after
+done, with its iterations up to done taken as those of the other run) and 666 s, the raised one
+37,767 (679 a period after done) and 505 s, both as analysis time reported by ngspice beside
+other runs.
+
+The full sine_tt deck with this control was started at tt by ``signoff sim``, with its cap raised
+to 120 minutes in the working copy, beside the two dc_fast runs. It reached done after 885 s of
+analysis time (58,056 Newton iterations) and was stopped after 40 CPU-minutes, before its end,
+because the work had to be handed back, so it gave no code, SNDR or power. Batch ngspice prints
+nothing during a transient, so how far it had run is not known. With 672 iterations a period after
+done, the whole sine comes to about 422,000 iterations, 71 % of the 591,000 of 592 periods at
+trtol 1. A full sine at trtol 1 takes about 90 to 98 CPU-minutes (README, simulation cost), so
+the raised setting should need about 65 to 70 on an equally loaded machine. At the 13.8 ms an iteration of the
+loaded machine of these runs it would need about 97. sine_tt keeps its 30-minute cap in CI until a
+full run shows the cost and the figures, and conversion_tt and power_fast stay pending.
+
+Not run with this setting: the full sine_tt at any corner, dc_fast at ss_hot, ss_cold and ff_cold,
+slow mode (dc_slow), the mismatch samples and other supplies.
+
 dc_slow stopped on a clock edge with a large maximum step
 ----------------------------------------------------------
 
