@@ -160,7 +160,10 @@ Two ngspice behaviours shape the deck. A netlist ``.meas`` is evaluated at the s
 window that has not been simulated yet, and its param line is then lost, so sine_tt measures the
 supply and reference currents with ``meas`` in ``.control`` after the resume, over the same window
 and with the same power formula. Batch mode also runs a resumed transient a second time from the
-start, so a deck with this control ends with ``quit``.
+start, so a deck with this control ends with ``quit``. On a 14-period held-code run at tt with
+this control and the sine's power lines over the last 8 periods, the printed 2.3213 mW equals the
+trapezoidal mean of the saved currents over that window, and the same run at trtol 1 with the
+netlist ``.meas`` lines gave 2.3244 mW.
 
 The setting was checked on the full dc_fast deck at tt against trtol 1. The dc_fast_resume bench
 is dc_fast with this control, run by ``signoff sim``. The trtol 1 run is the deck that
