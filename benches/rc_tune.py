@@ -1,4 +1,5 @@
-"""RC tuning on transistors: the trim search in each mode, then the slave RC product at the code found."""
+"""RC tuning on transistors: the trim search in each mode, then the slave RC product at the code found,
+and the time constant of a slave loaded like int1."""
 
 import os
 import re
@@ -22,6 +23,7 @@ STEP = 0.16
 EDGE = 100e-12
 RAMP = 5e-9
 COSIM = ROOT / "build" / "verilator" / "tune_sar.so"
+DAC_UNITS = 7
 GATE_LINES = [f"{kind}{bit}" for kind in ("gf", "tf", "gs", "ts") for bit in (3, 2, 1, 0)] + ["gsf", "tsf"]
 
 
@@ -67,6 +69,17 @@ class Netlist:
             else:
                 raise BenchError(f"port {port} of {cell} has no net in this bench")
         return f"x{name} {' '.join(nodes)} {cell}"
+
+    def device(self, cell, model):
+        """Parameters of the first instance of a kit device inside a cell."""
+        match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", self.text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+        if not match:
+            raise BenchError(f"cell {cell} is not in the netlist")
+        for line in match.group(0).splitlines():
+            fields = line.split()
+            if len(fields) > 4 and fields[4].lower() == model:
+                return " ".join(fields[5:])
+        raise BenchError(f"cell {cell} holds no {model}")
 
 
 def common_lines(env, netlist, period, fast):
@@ -169,6 +182,56 @@ def slave_deck(env, netlist, mode, period, code):
     return "\n".join(lines) + "\n", step
 
 
+def loaded_deck(env, netlist, mode, period, code):
+    fast = mode == "fast"
+    vdd = env["vdd"]
+    vcm = env["vcm"]
+    release = 10.25 * period
+    step = 11 * period
+    stop = step + 1.4 * period
+    unit = netlist.device("dac_unit", "rppd")
+    bits = {f"b{b}": ("hi" if (code >> b) & 1 else "0") for b in range(4)}
+    lines = [f"rc_tune slave loaded like int1, {mode} mode, code {code}"] + \
+        common_lines(env, netlist, period, fast) + [
+        f".include {ROOT / 'spice' / 'quantizer.spice'}",
+        f"vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + EDGE} 0)",
+        "* differential step, 50 ohm source",
+        f"vinp sp 0 pwl(0 {vcm} {step} {vcm} {step + EDGE} {vcm + STEP / 2})",
+        f"vinn sn 0 pwl(0 {vcm} {step} {vcm} {step + EDGE} {vcm - STEP / 2})",
+        "rinp sp inp 50",
+        "rinn sn inn 50",
+        "vhi hi 0 {vdd}",
+        netlist.instance("decoder", "code_decoder", dict(bits, mode="mode", **{net: net for net in GATE_LINES})),
+        netlist.instance("rp", "rin", {"in": "inp", "out": "vgp"}),
+        netlist.instance("rn", "rin", {"in": "inn", "out": "vgn"}),
+        netlist.instance("ota", "ota1", {
+            "inp": "vgp", "inn": "vgn", "outp": "x1p", "outn": "x1n", "vcm": "vcm",
+            "ph1": "ph1", "ph2": "ph2", "vbn": "vbn", "vbp": "vbp", "vbnc": "vbnc", "vbpc": "vbpc"}),
+        netlist.instance("cp", "cap_array", dict({net: net for net in GATE_LINES}, rst="hold", top="x1n", bot="vgp")),
+        netlist.instance("cn", "cap_array", dict({net: net for net in GATE_LINES}, rst="hold", top="x1p", bot="vgn")),
+        "* dac units' resistors with their switched ends at vcm: their conductance loads each virtual",
+        "* ground without a current. The switches are left out, a few hundred ohms against the unit.",
+    ]
+    for side in ("p", "n"):
+        lines += [f"xdac{side}{k} vcm vg{side} 0 rppd {unit}" for k in range(DAC_UNITS)]
+    lines += [
+        "* second integrator's input resistors into its virtual ground",
+        netlist.instance("lp", "rin2", {"in": "x1p", "out": "vcm"}),
+        netlist.instance("ln", "rin2", {"in": "x1n", "out": "vcm"}),
+        "* summer and comparators on x1 as the modulator wires them, x2 at vcm and a mid code held",
+        "xquant inp inn x1p x1n vcm vcm 0 0 0 hi hi hi hi d6 d5 d4 d3 d2 d1 d0 vrefp vrefn vcm ph1 ph2 "
+        "clocks_bp clocks_dh clocks_stbb clocks_stbd vbp vdd 0 quantizer",
+        ".control",
+        "set num_threads=1",
+        "save inp inn x1p x1n",
+        f"tran {period / 400} {stop} uic",
+        f"wrdata loaded_{mode}.txt v(x1p)-v(x1n) v(inp)-v(inn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", step
+
+
 def run(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -209,6 +272,15 @@ def slave_errors(env, netlist, folder, mode, period, code):
     return rc_error_pct(tuned, period), rc_error_pct(untuned, period)
 
 
+def loop_tau_error(env, netlist, folder, mode, period, code):
+    """Error of the loaded slave's time constant, from the input step to the output slope."""
+    deck, step = loaded_deck(env, netlist, mode, period, code)
+    run(folder, f"loaded_{mode}", deck)
+    time, values = codes.read_table(folder / f"loaded_{mode}.txt", 2)
+    window = (step + 0.2 * period, step + 1.2 * period)
+    return rc_error_pct(rc_product(time, values[:, 0], values[:, 1], window), period)
+
+
 def main():
     try:
         env = environment()
@@ -220,9 +292,11 @@ def main():
         for mode, period in MODES.items():
             code, flag, cycles = search(env, netlist, folder, mode, period)
             tuned, untuned = slave_errors(env, netlist, folder, mode, period, code)
+            loop = loop_tau_error(env, netlist, folder, mode, period, code)
             figures.update({
                 f"tuned_error_{mode}_pct": tuned,
                 f"untuned_error_{mode}_pct": untuned,
+                f"loop_tau_error_{mode}_pct": loop,
                 f"code_{mode}": code,
                 f"range_{mode}": flag,
                 f"search_cycles_{mode}": cycles,
