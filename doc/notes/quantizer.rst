@@ -89,6 +89,46 @@ vbp                    bias                     unit mirror gate
 d                      ``dac_unit``             decision
 =====================  =======================  ===============================================
 
+Comparator offset
+-----------------
+
+``comparator_offset`` measures the offset of each comparator as the quantizer uses it: the
+summer, the ladder and the seven comparators of ``spice/quantizer.spice``, clocked by ``clkgen``
+at 80 MHz and biased by ``bias_gen``. u, x1 and x2 carry one differential level, and the direct
+path is held at code 4 so that no decision moves the summer output. Each of four runs tests every
+comparator once, in its own cycle, and halves its bracket, which starts at the threshold plus or
+minus 12 mV. The offset of comparator k is referred to its input, the summer output yp - yn at
+the strobe: it is the output at which the comparator switches, halfway between its highest low
+and lowest high decision, less the ladder threshold t_k - t_(6-k). A positive offset means that
+the comparator needs more than its threshold. The bench stops with an error when a comparator
+gives no low or no high decision inside the bracket. The DAC units are left off, since they load
+only ``d``.
+
+Offsets in mV at tt, from ``signoff sim signoff/scribetune.toml comparator_offset --corner tt
+--samples 5``:
+
+======  =====  =====  =====  =====  =====  =====  =====  =====
+Sample  k = 0  k = 1  k = 2  k = 3  k = 4  k = 5  k = 6  Max
+======  =====  =====  =====  =====  =====  =====  =====  =====
+1        +7.7   -1.7   +3.3   +1.8   -2.3   -2.5   -5.0    7.7
+2        +5.0   +3.9   -2.7   -0.7   +0.2   -5.8   -5.0    5.8
+3        +7.8   +3.9   +3.0   -0.9   -2.2   -2.6   -1.9    7.8
+4        +4.9   +3.9   +2.9   -0.9   -4.8   -2.7   -5.1    5.1
+5        -0.9   +1.0   +3.0   -5.9   -7.5   -8.7   -5.1    8.7
+======  =====  =====  =====  =====  =====  =====  =====  =====
+
+The offsets have a systematic part, from a mean of +4.9 mV for comparator 0 to -4.4 mV for
+comparator 6, so the outer comparators switch 5 to 10 % inside their ladder thresholds. Its cause
+is not yet traced. Comparator k is tested in the cycle that starts (k + 2) periods after the
+first clock edge, 27 to 102 ns into the run, so a bias from ``bias_gen`` that is still settling
+(see Switch bench bias below) would look the same as a compressed threshold. A run that tests
+the comparators in the reverse order tells the two apart. About the mean of each comparator the
+spread is 2.7 mV (one sigma), and over all 35 offsets it is 4.3 mV.
+The first run sets every level for a summer gain of 0.34 from the inputs to yp - yn, but the
+run measured 0.62, so the outer comparators' first tests fell outside their brackets and the
+final brackets were up to 4.0 mV wide. Each offset is known only to half that, and the
+initial levels should be set for 0.62.
+
 Clock phases
 ------------
 

@@ -94,7 +94,7 @@ Block figures outside the rows, on the schematic:
 | Bench | Corner | Figures | Run |
 |---|---|---|---|
 | `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided; latch decision 2.43 ns (tt) and 3.05 ns (ss_cold) after the rising edge | `signoff sim` |
-| comparator offset | tt | 2.3 mV sigma (0.11 LSB) over 15 comparators in five mismatch draws, against 5.3 mV before the offset storage | a sweep deck outside the project; no bench yet |
+| `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
