@@ -108,6 +108,45 @@ is 0.778 to 1.333 of nominal. ``cap_array_master`` has 20.5 fixed units and 61.5
 so it is half a step below ``cap_array`` at every code in both modes. ``cap_array_small`` is the
 same array with 9.25 fF units.
 
+Time constant seen by the loop
+------------------------------
+
+The tuning rows judge R1·C1 across R1 on an unloaded slave, which is what the code sets. int1
+also loses charge through its own virtual grounds, so the loop sees a longer time constant than
+R1·C1. rc_tune therefore runs a third slave at the code found, loaded like int1, and takes its time
+constant from the input step (inp - inn) to the output slope over the same window. The loads are:
+
+* seven ``dac_unit`` resistors a side from vcm to each virtual ground, without their switches
+  (a few hundred ohms against 70 kOhm), so that they draw no current
+* ``rin2`` from each output into vcm
+* the quantizer on x1 (``spice/quantizer.spice``, clocked by ``clkgen``), with x2 at vcm and the
+  direct path held at code 4
+
+The error of that time constant from the clock period is printed as ``loop_tau_error_fast_pct``
+and ``loop_tau_error_slow_pct``.
+
+=========  ======  ====  ==================  ==================
+Run        Mode    Code  R1·C1 error (%)     Loop error (%)
+=========  ======  ====  ==================  ==================
+tt, s1     fast    6     +0.95               +14.72
+tt, s2     fast    6     +0.84               +12.73
+tt, s1     slow    6     +0.14               +6.83
+tt, s2     slow    6     +0.08               +5.28
+ss_hot     fast    1     +2.31               +21.54
+ss_hot     slow    1     +0.35               +9.19
+=========  ======  ====  ==================  ==================
+
+The tt rows are from ``signoff sim signoff/scribetune.toml rc_tune --corner tt`` with its two
+samples, on the summer's earlier m = 9, 17 and 35 weight symbols. The ss_hot rows are from
+``signoff sim signoff/scribetune.toml rc_tune --corner ss_hot --samples 0`` (no mismatch), on the
+summer with separate weight units. The loop sees 11.9 to 13.8 % more than R1·C1 in fast mode at tt
+and 19.2 % more at ss_hot, and 5.2 to 6.7 % (tt) and 8.8 % (ss_hot) more in slow mode. The
+unloaded slave, read from the 0.16 V source step instead of across R1, gives +7.2 and +8.2 % in
+fast mode and +3.5 and +4.3 % in slow mode at tt, so the virtual-ground error of ota1 alone is a
+little over half of the difference and the loads make the rest. One code cannot remove a
+difference between the modes, so the loop coefficients must take int1's effective time constant
+in each mode.
+
 Design failures
 ---------------
 

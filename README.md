@@ -126,7 +126,7 @@ runs of the sign-off run at 874f48f, one job a core, took these wall times at ab
 |---|---|---|---|
 | ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
 | startup | 4 corners | | about 8 minutes |
-| rc_tune | 4 corners x 2 samples | a search and a slave run in each mode | 14 to 16 minutes |
+| rc_tune | 4 corners x 2 samples | a search, a slave run and a loaded slave run in each mode | 33 to 37 minutes beside other runs (tt and ss_hot) |
 | dc_fast | 4 corners and 3 samples at tt | 208 | 30 to 33 minutes (capped at 60) |
 | dc_slow | 4 corners and 3 samples at tt | 208 | 32 to 34 minutes (capped at 60) |
 | sine_tt | tt | 592 | capped at 30 minutes, times out (needs about 90) |
