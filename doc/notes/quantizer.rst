@@ -230,6 +230,14 @@ Comparator offset
    latch inputs at the strobe is only about 4.5, because the coupling capacitors divide by about
    0.6 and the preamplifier has not settled. Doubling the capacitors gained about 0.5 mV.
 
+Weight capacitors drawn as m-unit symbols
+   The u, x1 and x2 weights were one cmim symbol each with m = 9, 17 and 35. The kit draws cmim
+   mismatch once an instance from its own area, so the copies shared one draw and their mismatch
+   came out sqrt(m) times too large. Every unit is now its own m = 1 instance, with the same unit
+   and nets. ``quantizer_dc`` gives the same figures as before at tt (16 codes, 0 wrong, summer gain
+   0.0906, charge drawn within 0.05 %) and at ss_cold (16 codes, 0 wrong, summer gain 0.0923, latch
+   decision 3.05 ns), from ``signoff sim signoff/scribetune.toml quantizer_dc --corner tt,ss_cold``.
+
 Summing node residue at ss_cold
    A 2 um bottom-plate switch left 5 % of the previous sum on the summing node at the end of the
    track phase at ss_cold, which shifted the next decision. The switch is 6 um.
