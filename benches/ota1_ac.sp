@@ -21,6 +21,9 @@ vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}
+* the output-stage gates start near a threshold, or the operating point at ff_cold fails
+.nodeset v(xo1a.gp)=0.4 v(xo1a.gn)=0.4 v(xo1b.gp)=0.4 v(xo1b.gn)=0.4
+.nodeset v(xo2a.gp)=0.4 v(xo2a.gn)=0.4 v(xo2b.gp)=0.4 v(xo2b.gn)=0.4
 
 * array gate lines at code 6, fast mode
 vhi hi 0 {vdd}
@@ -170,13 +173,13 @@ let pma = 180+pha
 let ugbw = ac1.fu/1e6
 let gain = ac1.gain
 let fca = fca/1e6
-echo "integrator loop crossover $&fca MHz"
+echo "fca_mhz = $&fca"
 echo "dc_gain_db = $&gain"
 echo "ugbw_mhz = $&ugbw"
 echo "phase_margin_deg = $&pma"
 
-* gain at the largest swing, then at the +0.5 FS swing as a note
-foreach swing 0.43 0.29
+* gain at the output swings of the loop, 0.43 V differential being the largest
+foreach swing 0 0.15 0.29 0.43
   alterparam swing=$swing
   reset
   op
@@ -193,10 +196,18 @@ foreach swing 0.43 0.29
   ac dec 10 1e3 1e4
   let aolsw = (v(obp)-v(obn))/(v(ibp)-v(ibn))
   meas ac gsw find vdb(aolsw) at=1e3
+  if $swing = 0
+    echo "gain_0_db = $&gsw"
+  end
+  if $swing = 0.15
+    echo "gain_15_db = $&gsw"
+  end
+  if $swing = 0.29
+    echo "gain_29_db = $&gsw"
+  end
   if $swing = 0.43
+    echo "gain_43_db = $&gsw"
     echo "swing_gain_db = $&gsw"
-  else
-    echo "gain at $swing V differential: $&gsw dB"
   end
 end
 .endc
