@@ -201,18 +201,18 @@ C {lab_pin.sym} -20 320 0 0 {name=l99 lab=vbnc}
 C {lab_pin.sym} 20 350 0 1 {name=l100 lab=cz}
 C {lab_pin.sym} 20 320 0 1 {name=l101 lab=vss}
 T {cascode, keeps mcn2 off the supply} 60 270 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RZ1 w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2380 0 0 0 {name=RZ1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 -30 0 1 {name=l102 lab=gp}
 C {lab_pin.sym} 2380 30 0 1 {name=l103 lab=zp}
-T {nulling resistor, near 1/gm of mo1} 2440 -50 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 3060 0 0 0 {name=RZ2 w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {nulling resistor; the margin falls on either side of 2.5 um} 2440 -50 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 3060 0 0 0 {name=RZ2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3060 -30 0 1 {name=l104 lab=gn}
 C {lab_pin.sym} 3060 30 0 1 {name=l105 lab=zn}
 T {nulling resistor} 3120 -50 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 2380 160 0 0 {name=CM1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 160 0 0 {name=CM1 model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {lab_pin.sym} 2380 190 0 1 {name=l106 lab=outp}
-T {miller capacitor, 1.5 pF, sets the loop crossover} 2440 110 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 3060 160 0 0 {name=CM2 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+T {miller capacitor, 2.9 pF, for the master loop in slow mode} 2440 110 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3060 160 0 0 {name=CM2 model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {lab_pin.sym} 3060 190 0 1 {name=l107 lab=outn}
 T {miller capacitor} 3120 110 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 900 0 0 {name=CC1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
