@@ -124,6 +124,25 @@ The power of the two-stage cells was not measured. From the design currents, the
 adds 0.35 mW to the 0.59 mW of the first stage of ota1 at tt (about 0.94 mW) and 0.12 mW to
 the 0.18 mW of ota2 (about 0.30 mW).
 
+The AC benches hold the switches static, so ota1_ac puts back what the switching does at DC.
+The summer resets its x1 tracking capacitors (17 units a side, 73 to 80 fF of input capacitance
+in quantizer_dc) to vcm every period. A clocked run of the quantizer outside signoff, with x1
+held 0.1 V apart, drew a mean current equal to 166 kOhm a side to vcm at tt and 159 kOhm at
+ss_hot in fast mode. ota1_ac loads each output with 160 kOhm to vcm for it, in parallel with
+R2, so the load at DC is about 85 kOhm a side instead of 200 kOhm. The switched sense
+capacitors of the CMFB act like 2.43 Mohm from each output to the sense node, and ota1_ac
+connects them there (xo1b.cms) rather than to vcm. That also holds the output common mode
+within 16 mV of vcm when the bench offsets copy b to 0.43 V differential, where the
+pseudo-resistors alone let it rise by 180 mV.
+
+The startup bench drives clkgen from a 50 Ohm bench clock with 50 ps edges, and the
+integrators carry rin, rin2 and the arrays at code 6 in fast mode. On the 10 us ramp the clock
+starts 1 us before the supply settles, because clkgen running through the whole ramp cost over
+20 CPU-minutes a corner. The bench then steps the vcm pin of both OTAs by 10 mV and samples
+their output common mode at the end of every period for 40 periods. Overshoot is taken
+against the mean of the last six samples, and settling is the time after which every sample
+stays within 10 % of the step.
+
 Known limits
 ------------
 
