@@ -179,9 +179,12 @@ echo "ugbw_mhz = $&ugbw"
 echo "phase_margin_deg = $&pma"
 
 * gain at the output swings of the loop, 0.43 V differential being the largest
-foreach swing 0 0.15 0.29 0.43
+* largest swing first: at tt its operating point failed when it came after the smaller ones
+foreach swing 0.43 0.29 0.15 0
   alterparam swing=$swing
   reset
+  let outd = 1e3
+  let outc = 1e3
   op
   let outd = v(obp)-v(obn)
   let outc = (v(obp)+v(obn))/2-v(cm)
