@@ -107,16 +107,24 @@ part of the loop gain.
      - 74.4 (b)
      - 75.1 (b)
      - 60.1 (b)
-   * - startup bias_ratio, cm_error_mv
-     - not finished
-     - not finished
+   * - startup bias_ratio, worse ramp
+     - 1.01 (a)
+     - 1.04 (a)
+     - not run
+     - not run
+   * - startup cm_error_mv, worse ramp
+     - 2.9 (a)
+     - 3.7 (a)
      - not run
      - not run
 
 (a) ``signoff sim`` of the bench at that corner on the committed cells. (b) The same deck, as
 ``signoff sim`` wrote it for tt, run in ngspice outside signoff with the kit's corner libraries,
 temperature and supply of that corner, on the committed sizes. The ota1_ac ss_cold and ff_cold
-columns and startup were not run on the final sizes. With the 1.5 pF Miller capacitors of the
+columns and startup at ss_cold and ff_cold were not run on the final sizes. In the tt run of
+ota1_ac the operating point at 0.43 V differential failed after the smaller swings, so signoff
+gave that run no value. The bench now starts from the largest swing, as the run outside signoff
+did, and that order has not been run through signoff yet. With the 1.5 pF Miller capacitors of the
 first cut, ``signoff sim`` gave ota1_ac 82.7 dB, 292 MHz and 64.6 deg at ss_cold, and the deck
 outside signoff gave 82.5 dB, 516 MHz and 59.9 deg at ff_cold.
 
