@@ -190,6 +190,9 @@ def main():
     parser.add_argument("--slow-range", type=float, nargs=2, default=(0.47, 0.58), metavar=("LOW", "HIGH"),
                         help="slow-mode DAC delay range in periods")
     parser.add_argument("--ugbw-mhz", type=float, default=250.0, help="ota1 unity-gain bandwidth at typical")
+    parser.add_argument("--tau-error-fast", type=float,
+                        help="rc_tune's loop_tau_error_fast_pct, in place of the estimate from ugbw")
+    parser.add_argument("--tau-error-slow", type=float, help="rc_tune's loop_tau_error_slow_pct")
     parser.add_argument("--r2-delay-ns", type=float, default=3.0, help="distributed delay of R2")
     parser.add_argument("--cycles", type=int, default=4096)
     args = parser.parse_args()
@@ -197,7 +200,10 @@ def main():
     print(f"ugbw_mhz = {args.ugbw_mhz:.1f}")
     print(f"r2_delay_ns = {args.r2_delay_ns:.2f}")
     for mode, ends in (("fast", tuple(args.fast_range)), ("slow", tuple(args.slow_range))):
-        loss = k1_loss(mode, args.ugbw_mhz * 1e6)
+        measured = getattr(args, f"tau_error_{mode}")
+        loss = k1_loss(mode, args.ugbw_mhz * 1e6) if measured is None else 1 - 1 / (1 + measured / 100)
+        if not 0 <= loss < 1:
+            parser.error(f"the {mode}-mode loss of k1 {loss} must lie between 0 and 1")
         plant = {"k1": 1 - loss, "r2_delay": args.r2_delay_ns * 1e-9 * CLOCK_HZ[mode]}
         print(f"{mode}_k1_effective = {plant['k1']:.4f}")
         print(f"{mode}_r2_delay_t = {plant['r2_delay']:.3f}")
