@@ -1,0 +1,8 @@
+dc_slow_trtol1: dc_slow with the whole run at trtol 1, the reference for the loop from done at trtol 7
+.include ../spice/scribetune.spice
+.include modulator.spice
+
+.param period=50n duty=0.5 fast=0
+.include dc_input.spice
+.include record.spice
+.end
