@@ -196,3 +196,68 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
        summer's load, and startup prints the overshoot and settling of a 10 mV common-mode step
        for both OTAs (at most 26 % and 112 ns). ota2_ac and master_ac still use stand-ins (open).
      - ``ota1_ac`` and ``startup`` at every corner
+
+Review of the corners work
+--------------------------
+
+The corners work was reviewed against the specification and the plan with short block runs and
+probes at ss_hot and ss_cold. Each row names the run of this change that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - rc_tune took the slave's RC product across R1, where int1's loss of k1 does not show. A
+       probe at ss_hot read +24.9 % across R1 and +34.1 % from the input, and more with int1's
+       loads, so the loop's time constant was about 13.5 % longer than the row judged.
+     - high
+     - The rows keep R1·C1 across R1, the product that the tuning sets. rc_tune also runs a
+       slave loaded like int1 (seven DAC unit resistors a side to vcm, rin2 and the clocked
+       quantizer on x1) and prints its time constant from the input step as
+       ``loop_tau_error_fast_pct`` and ``loop_tau_error_slow_pct``. The loop script takes that
+       figure (``--tau-error-fast``, ``--tau-error-slow``) in place of its bandwidth estimate.
+     - ``rc_tune`` with ``signoff sim`` at tt (two samples) and ss_hot: the loop's time constant
+       reads +12.7 to +14.7 % in fast mode at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and
+       +2.3 % across R1, and +5.3 to +6.8 % and +9.2 % in slow mode. The sign-off run of this
+       change prints it at every corner and sample.
+   * - C2
+     - Every long resistor was one rppd instance, which hides its distributed delay (0.66 ns for
+       a DAC unit, 3.0 ns for R2 at tt), and one coefficient set served both modes, so fast mode
+       at 55 % duty was left with about 0.48 FS of stable amplitude.
+     - high
+     - Partly done. ``make loop`` now designs each mode over its own delay range with int1's
+       loss of k1 and R2's delay in the time-stepped loop, and prints the stable amplitude at both
+       ends for the summer's present weights and for each mode's own design. The resistors are
+       still single instances, the summer has no mode-set weights, and no bench measures the loop
+       delay yet, so the ranges are estimates. Open.
+     - ``make loop`` (loop notes)
+   * - C3
+     - ota1's gain rested on its load: 47.7 dB at ss_hot with the summer's load, 33 dB at 0.43 V
+       differential, and no resizing of the single stage reached 50 dB.
+     - high
+     - Open. A two-stage cell (folded cascode and a common-source stage with Miller
+       compensation) gave 74.4 to 82.7 dB over the corners in ota1_ac, but its common-mode loop
+       latched with the outputs near vss while the arrays were in reset, so it was not taken
+       (OTA notes, design failures). The single-stage cell stays, and ota1_dc_gain stays pending.
+     - ``ota1_ac`` at every corner in the sign-off run (47.7 dB at ss_hot); the two-stage cell's
+       ``signoff sim`` runs and rc_tune's slave at tt, recorded in the OTA notes
+   * - C4
+     - Figures that no bench made: the comparator offset came from a deck outside the project,
+       ota2_ac and master_ac figures from earlier runs, and the integrator's loop crossover was
+       only echoed.
+     - medium
+     - ``comparator_offset`` bisects each comparator's threshold from the summer's inputs with
+       mismatch samples. ota2_ac and master_ac run in the sign-off run on the present cells, and
+       ota1_ac prints ``fca_mhz``. ota2_ac and master_ac still use cmim stand-ins for the arrays
+       and a bench pair for master_rc (open).
+     - ``comparator_offset`` with five samples at tt (``signoff sim``): 2.7 mV sigma about each
+       comparator's mean, largest 8.7 mV, each to about 2 mV because the bisection's first
+       bracket was set for the wrong summer gain, and a systematic +4.9 to -4.4 mV across the
+       taps that is not traced; ``ota2_ac`` and ``master_ac`` at every corner in the
+       sign-off run

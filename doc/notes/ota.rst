@@ -1,24 +1,16 @@
 OTA and bias design notes
 =========================
 
-ota1 and ota2 are two-stage amplifiers. The first stage is a recycling folded cascode. Its PMOS
-input pair works at the 0.4 V common mode and is split into halves, and one half of each side
-drives a cascoded NMOS diode whose 1:2 mirror sinks current at the opposite fold, so the
-transconductance is three times that of one half while the fold carries twice the half current.
-The fold outputs (gp, gn) have NMOS cascodes at vbnc and PMOS loads at vbp with cascodes at
-vbpc, and they see only the gates of the second stage, so the load of the integrator no longer
-sets the gain. The second stage is a common-source NMOS (mo1, mo2) with a PMOS load at vbp of
-the same length as the unit mirror, and its output swings to within a saturation voltage of
-either rail. Each side is compensated by a cap_cmim Miller capacitor from the output to gp in
-series with an rppd nulling resistor, and no capacitor loads the output.
-
-The common-mode loop senses the outputs with small capacitors refreshed by switched capacitors on
-ph1 and ph2, and an error pair compares the sense node with vcm and steers the reference current
-of the tail. The second stage inverts, so the sense node drives the pair side that the reference
-drove in the single-stage cell. NMOS pseudo-resistors from the outputs to the sense node set its
-DC level when the switches stand still, as in the AC benches. bias_gen is unchanged. It is a
-constant-gm cell with an rppd resistor, two self-cascode branches for vbnc and vbpc, and a
-start-up branch.
+ota1 and ota2 are recycling folded cascodes. The PMOS input pair is split into halves, and
+one half of each side drives a cascoded NMOS diode whose 1:2 mirror sinks current at the
+opposite fold, so the transconductance is three times that of one half while the fold carries
+twice the half current. The output branches have NMOS cascodes at vbnc and PMOS loads at
+vbp with cascodes at vbpc. The common-mode loop senses the outputs with small capacitors
+refreshed by switched capacitors on ph1 and ph2, and an error pair compares the sense node
+with vcm and steers the reference current of the tail. NMOS pseudo-resistors from the
+outputs to the sense node set its DC level when the switches stand still, as in the AC
+benches. bias_gen is a constant-gm cell with an rppd resistor, two self-cascode branches for
+vbnc and vbpc, and a start-up branch.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -33,33 +25,7 @@ start-up branch.
 vbn is not used inside the OTAs. The unit mirrors of bias_gen carry 9.9 uA at tt, and the
 constant-gm current falls to 0.65 of that at ss_cold.
 
-.. list-table:: Sizes of the second stage
-   :header-rows: 1
-
-   * - Device
-     - ota1
-     - ota2
-   * - output NMOS mo1, mo2
-     - 48u/0.3u, 145 uA
-     - 16u/0.3u, 50 uA
-   * - output load mlo1, mlo2
-     - 87u/1u
-     - 30u/1u
-   * - Miller capacitor cm1, cm2
-     - 44u x 44u, 2.9 pF
-     - 24u x 24u, 0.85 pF
-   * - nulling resistor rz1, rz2
-     - rppd 1u/2.5u
-     - rppd 1u/9u
-
-The first stages keep their former sizes, including the 140 um input quarters and 20u/0.6u
-mirrors of ota1 that set its offset. ota1 serves the first integrator and the master. Its
-Miller capacitor is set by the master loop in slow mode, whose feedback factor is near 0.85. The
-phase margin there depends on the nulling resistor in both directions (at tt, 2 um gave 56 deg
-and 3 um 48 deg in slow mode with 2.4 pF), because the zero moves the crossover along a flat
-part of the loop gain.
-
-.. list-table:: Schematic results of the two-stage cells
+.. list-table:: Schematic results, signoff sim at each corner
    :header-rows: 1
 
    * - Figure
@@ -68,69 +34,64 @@ part of the loop gain.
      - ss_cold
      - ff_cold
    * - ota1_ac dc_gain_db
-     - 80.2 (a)
-     - 74.4 (b)
-     - not run
-     - not run
-   * - ota1_ac gain at 0.29 V differential
-     - 80.1 (b)
-     - 74.1 (b)
-     - not run
-     - not run
+     - 50.0
+     - 47.7
+     - 49.7
+     - 51.4
    * - ota1_ac swing_gain_db, 0.43 V differential
-     - 79.8 (b)
-     - 73.3 (b)
-     - not run
-     - not run
+     - 38.3
+     - 33.0
+     - 45.2
+     - 43.1
+   * - ota1_ac gain at 0.29 V differential
+     - 45.7
+     - 38.9
+     - 49.5
+     - 50.2
    * - ota1_ac ugbw_mhz
-     - 269 (a)
-     - 193 (b)
-     - not run
-     - not run
-   * - ota1_ac fca_mhz
-     - 106 (a)
-     - 85 (b)
-     - not run
-     - not run
+     - 195
+     - 155
+     - 155
+     - 248
    * - ota1_ac phase_margin_deg
-     - 88.7 (a)
-     - 88.4 (b)
-     - not run
-     - not run
-   * - ota2_ac phase_margin_deg, worse mode (slow)
-     - 76.8 (a)
-     - 79.3 (a)
-     - 78.7 (a)
-     - 71.8 (a)
-   * - master_ac phase_margin_deg, worse mode (slow)
-     - 69.4 (b)
-     - 74.4 (b)
-     - 75.1 (b)
-     - 60.1 (b)
-   * - startup bias_ratio, worse ramp
-     - 1.01 (a)
-     - 1.04 (a)
-     - not run
-     - not run
+     - 84.3
+     - 84.7
+     - 85.5
+     - 83.4
+   * - ota2_ac phase_margin_deg, worse mode
+     - 61.4
+     - 62.3
+     - 63.2
+     - 59.9
+   * - master_ac phase_margin_deg, worse mode
+     - 60.1
+     - 61.2
+     - 62.5
+     - 58.1
+   * - startup bias_ratio
+     - 1.00
+     - 1.04
+     - 0.65
+     - 1.07
    * - startup cm_error_mv, worse ramp
-     - 2.9 (a)
-     - 3.7 (a)
-     - not run
-     - not run
+     - 2.0
+     - 7.4
+     - 8.7
+     - 9.6
 
-(a) ``signoff sim`` of the bench at that corner on the committed cells. (b) The same deck, as
-``signoff sim`` wrote it for tt, run in ngspice outside signoff with the kit's corner libraries,
-temperature and supply of that corner, on the committed sizes. The ota1_ac ss_cold and ff_cold
-columns and startup at ss_cold and ff_cold were not run on the final sizes. In the tt run of
-ota1_ac the operating point at 0.43 V differential failed after the smaller swings, so signoff
-gave that run no value. The bench now starts from the largest swing, as the run outside signoff
-did, and that order has not been run through signoff yet. With the 1.5 pF Miller capacitors of the
-first cut, ``signoff sim`` gave ota1_ac 82.7 dB, 292 MHz and 64.6 deg at ss_cold, and the deck
-outside signoff gave 82.5 dB, 516 MHz and 59.9 deg at ff_cold.
+The ota1_ac and startup figures come from the benches with the real cells and loads described
+below. The ota2_ac and master_ac figures are from earlier runs of the same cells. dc_gain_db
+misses the specification's 50 dB at ss_hot and ss_cold (see Known limits).
 
-The power of the two-stage cells was not measured. From the design currents, the second stage
-adds 0.35 mW to the 0.59 mW of the first stage of ota1 at tt (about 0.94 mW) and 0.12 mW to
-the 0.18 mW of ota2 (about 0.30 mW).
+In an operating point at tt, ota1 draws 0.59 mW, ota2 0.18 mW and bias_gen 0.049 mW. The
+input offset of ota1 is 0.82 mV sigma over 100 mismatch samples at tt, and that of ota2
+1.6 mV over 50, run in ngspice with the kit's mismatch libraries outside signoff.
+
+ugbw_mhz is the unity crossing of the open-loop gain with the full integrator load. The
+loop gain of the first integrator crosses unity lower, at 81 MHz at ss_hot and 95 MHz at
+tt, because the input capacitance of ota1 (0.8 pF a side) and the DAC resistors load the
+summing nodes. The real arrays cost about 10 % of ugbw_mhz against the cmim stand-ins they
+replaced, which leaves 155 MHz at ss_hot and ss_cold.
 
 The AC benches hold the switches static, so ota1_ac puts back what the switching does at DC.
 The summer resets its x1 tracking capacitors (17 units a side, 73 to 80 fF of input capacitance
@@ -151,25 +112,60 @@ their output common mode at the end of every period for 40 periods. Overshoot is
 against the mean of the last six samples, and settling is the time after which every sample
 stays within 10 % of the step.
 
+.. list-table:: Common-mode step of 10 mV after the 100 ns ramp, startup bench, nominal
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - cm_overshoot_ota1_pct
+     - 18.6
+     - 18.1
+     - 26.1
+     - 20.6
+   * - cm_overshoot_ota2_pct
+     - 22.1
+     - 23.2
+     - 9.9
+     - 14.7
+   * - cm_settling_ota1_ns
+     - 87.5
+     - 87.5
+     - 112.5
+     - 75
+   * - cm_settling_ota2_ns
+     - 25
+     - 37.5
+     - 12.5
+     - 25
+
+Both loops settle without ringing. The overshoot of ota1 is mostly a slow tail that decays
+over about 20 periods. After the 10 us ramp the common mode is still settling from the late
+clock when the step comes, so the same figures read higher there (up to 64 % for ota1 and
+80 % for ota2 at ff_cold, settling in 112.5 and 100 ns), with no ringing in the samples.
+
 Known limits
 ------------
 
-ota2_ac and master_ac still measure the cells with stand-in loads. ota2_ac drives R2 from vcm
-and loads ota2 with cap_cmim in place of cap_array_small and the summer, and master_ac uses
-cap_cmim feedback capacitors in place of cap_array_master and a bench comparator pair in place
-of master_rc. Both were left as they were for this change.
-
-The input offset of the two-stage ota1 has not been measured. Its first stage keeps the pair and
-mirror sizes that gave 0.82 mV sigma in the single-stage cell, and the second stage adds the
-offset of mo1 and mo2 divided by the first-stage gain.
+ota1 does not reach the specification's 50 dB of DC gain at ss_hot (47.7 dB) or ss_cold
+(49.7 dB) with the summer load, and it loses gain with swing, most at ss_hot (38.9 dB at
+0.29 V and 33.0 dB at 0.43 V differential). The NMOS side of the output limits both. At ss_hot
+the fold sink and its cascode need about 0.36 V between them, while the low output sits at
+0.255 V at 0.29 V differential and 0.185 V at 0.43 V. With vcm at 0.4 V neither the fold voltage
+nor the cascode sizes can cure this, so the remedies lie outside the cell: a smaller summer
+load on x1, a larger R2, a lower k1 (C1 raised) that keeps x1 near 0.3 V differential, or a
+second gain stage in ota1.
 
 The pseudo-resistors conduct more as an output falls below vcm, up to 7 nA at 0.15 V below
 at ff_cold, and the output switches sample a high output less well at ss. Both move the
-output common mode with the differential swing. These figures and the transient rise of the
-output common mode (10 to 11 mV at 0.5 V differential) come from the single-stage cell and
-were not repeated.
+output common mode with the differential swing. With a 2.5 MHz input that swings the first
+integrator by up to 0.5 V differential, its output common mode rose by 10 mV at ss_cold and
+11 mV at ff_cold over its static value, in transient runs outside signoff.
 
-The slew rate of the two-stage cell has not been measured.
+Each output carries 1.94 pF of compensation plus its loads, and its branch carries 72.5 uA,
+so the slew rate is about 34 V/us. Output slopes steeper than that slew.
 
 The start-up bench leaves both integrators integrating with their inputs at vcm. With
 mismatch their outputs drift to a rail within the 10 us ramp, so that bench is meant for
@@ -272,25 +268,18 @@ Start-up bench too slow with clkgen
    the supply settles on that ramp and the largest step there is 2 ns, which brings a corner to
    about 8 minutes beside other runs. The 100 ns ramp keeps the clock from zero supply.
 
-Integrator loop margin of the first two-stage cut
-   With 0.6 pF Miller capacitors, 1u/4u nulling resistors and a 24u/0.4u output device, the
-   first integrator's loop crossed at 297 MHz with 12 deg of margin at tt, because the second
-   pole sat near the crossover. A 48u/0.3u output device and 1.5 pF gave 63 deg at 195 MHz.
-
-Nulling resistor too large in ota1
-   With 1 pF and 1u/8u the loop gain flattened above the zero and crossed at 456 MHz with no
-   margin. In ota1 the margin falls on both sides of 2.5 um, so the resistor is kept short.
-
-Operating point at ff_cold
-   The operating point of ota1_ac failed (NaN at every node) at ff_cold with the two-stage
-   cell. The AC benches now nodeset the output-stage gates to 0.4 V.
-
-Master slow-mode margin with the first integrator's compensation
-   The 1.5 pF that suited the first integrator left the master loop in slow mode crossing at
-   412 MHz with 32 deg at tt. 2.9 pF with 1u/2.5u nulling resistors gives 60 deg or more in
-   both modes, at the cost of the first integrator's loop bandwidth (106 MHz at tt).
-
-ota2 compensation from its old load capacitor
-   A 0.22 pF Miller capacitor, the size of the old load, crossed at 263 MHz in fast mode and
-   321 MHz in slow mode with -3 and 16 deg. 0.85 pF with a 1u/9u nulling resistor, whose zero
-   lands on the second pole, gives over 70 deg.
+Two-stage cell latched by the array reset
+   A two-stage ota1 and ota2 were drawn: the recycling folded cascode driving a common-source
+   NMOS stage, with 2.9 pF (ota1) and 0.85 pF (ota2) cmim Miller capacitors and rppd nulling
+   resistors, the common-mode error pair's inputs swapped for the inverting second stage. In
+   the AC benches at every corner ota1 gave 74.4 to 82.7 dB, 186 to 379 MHz and at least 87.6 deg,
+   73.3 dB at 0.43 V differential at ss_hot and 58.7 dB at the worst crossing, ota2 and the master
+   kept at least 60 deg, and startup met its rows (``signoff sim``). In rc_tune's slave at tt,
+   though, both outputs and both virtual grounds sat near 5 mV through the hold, and the
+   integrator had not recovered one period after release, so the tuned error read +1,400 %. The
+   array's reset switch ties each output to an input while it is on, which closes a second
+   common-mode path through the input pair, and with the inverting second stage that path is
+   positive feedback. None of the AC benches or startup holds the arrays in reset, so none saw
+   it. The cell was not taken. Its common-mode loop must hold with the outputs tied to the
+   inputs, which a transient bench with the reset on at every corner has to show, before the
+   cell is tried in the modulator again.
