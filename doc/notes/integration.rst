@@ -245,11 +245,20 @@ nothing during a transient, so how far it had run is not known. With 672 iterati
 done, the whole sine comes to about 422,000 iterations, 71 % of the 591,000 of 592 periods at
 trtol 1. A full sine at trtol 1 takes about 90 to 98 CPU-minutes (README, simulation cost), so
 the raised setting should need about 65 to 70 on an equally loaded machine. At the 13.8 ms an iteration of the
-loaded machine of these runs it would need about 97. sine_tt keeps its 30-minute cap in CI until a
-full run shows the cost and the figures, and conversion_tt and power_fast stay pending.
+loaded machine of these runs it would need about 97. conversion_tt and power_fast stay pending.
 
-Not run with this setting: the full sine_tt at any corner, dc_fast at ss_hot, ss_cold and ff_cold,
-slow mode (dc_slow), the mismatch samples and other supplies.
+Not run with this setting before it was taken: the full sine_tt at any corner, dc_fast at ss_hot,
+ss_cold and ff_cold, slow mode (dc_slow), the mismatch samples and other supplies.
+
+The setting was then taken into dc_fast and dc_slow, ahead of that comparison, because on this
+machine a whole-modulator run costs about 1.7 times what the README's earlier figures give
+(13.8 ms a Newton iteration against about 8.3), and at trtol 1 the DC runs alone would have
+pushed a CI run past its 120 minutes. The first CI run with the setting is also the first run at
+ss_hot, ss_cold, ff_cold, in slow mode and with the mismatch samples. dc_fast_trtol1 and
+dc_slow_trtol1 keep the whole run at trtol 1, as the references for the comparison of code, done
+time and mean at every corner and sample that the setting still owes. signoff starts sine_tt
+39th, after 31 other runs, in the order of the locked rows, so it can't end inside CI's wall
+time however fast it runs, and it is stopped at 2 minutes rather than holding a core for 30.
 
 dc_slow stopped on a clock edge with a large maximum step
 ----------------------------------------------------------
