@@ -95,6 +95,8 @@ Block figures outside the rows, on the schematic:
 |---|---|---|---|
 | `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided; latch decision 2.43 ns (tt) and 3.05 ns (ss_cold) after the rising edge | `signoff sim` |
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
+| `rc_tune`, slave loaded like int1 | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
+| `ota1_ac`, `ota2_ac`, `master_ac` at the crossed corners | four crossings | the figures of `doc/notes/corners.rst` | `make crossings` |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
@@ -106,8 +108,13 @@ Device evaluation of the PSP transistors through OSDI is most of the CPU of a wh
 so the cost of a clock period is the MOS count times the Newton iterations of the period. The
 circuit has 995 MOS (1,311 before the shared decoder, the leaner DAC latches and strobe lines, and
 the removal of the unused preamplifier phases). The decks keep ngspice's default truncation
-tolerances, KLU, reltol 2e-3 and trtol at the 1 that the XSPICE pins of `tune_sar` force. Every
-looser setting tried stopped with "timestep too small" on some full run (`doc/notes/integration.rst`).
+tolerances, KLU and reltol 2e-3. The search runs at the trtol of 1 that the XSPICE pins of
+`tune_sar` force, and the DC decks and the sine run the loop from done at trtol 7, with a comb of
+forced time points after each clock edge (`doc/notes/integration.rst`, loop from done at trtol 7).
+At tt in fast mode that setting gave the same code, done time and mean as trtol 1 at about 30 %
+fewer Newton iterations after done. It was taken into the DC decks before its comparison at the
+other corners, for CI time on this machine, and dc_fast_trtol1 and dc_slow_trtol1 keep the
+references.
 
 One clock period in steady state, with the code held at 6 (`ovr`) and +0.5 FS in, run in ngspice
 on the deck that `signoff sim` writes, beside 8 to 12 other runs on this 8-core machine:
@@ -144,8 +151,11 @@ a 2-core machine (`sim_cost` in the pending list).
 | `make sim` | builds the netlists and the tuning logic and runs the typical fast-mode DC input on transistors (about 30 CPU-minutes), printing the search's code and the DC mean |
 | `make check` | builds everything, runs the unit tests, prints the open items and runs `signoff run` on every configuration in `signoff/` |
 
-Other targets: `make spectrum SINE=folder` plots the spectrum of a sine_tt record that ran to its end; `make loop` prints the loop coefficients, peak NTF gain, stable amplitude and ideal
-peak SQNR of each mode; `make test` runs the unit tests alone.
+Other targets: `make spectrum SINE=folder` plots the spectrum of a sine_tt record that ran to its
+end; `make loop` prints, for each mode, the stable amplitude at both ends of its delay range and
+the peak SQNR of the summer's present weights and of the mode's own design (`doc/notes/loop.rst`);
+`make crossings` runs the short block benches at the four crossed corners
+(`doc/notes/corners.rst`); `make test` runs the unit tests alone.
 
 The project needs the sign-off command `signoff` on the PATH. It runs the benches at the corners
 of the specification and holds each figure to its limit. Its last line is the verdict, and only
