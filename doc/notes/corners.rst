@@ -42,8 +42,10 @@ schematics, nominal (no mismatch samples), fast mode where the bench has a mode.
 
 signoff sim sets only vdd, temp and the deck parameters (``--at``), and the corners with
 their res and cap sections are locked, so the two crossings of passives against transistors
-were run by editing the section names in the decks that signoff wrote and running ngspice
-on them with the same cells and start-up file.
+are run by editing the section names in the deck that signoff wrote for ss_hi_v and running
+ngspice on it with the same cells and the kit's start-up file. ``make crossings``
+(``benches/crossings.py``) does all four for the short block benches. Its ota1_ac figures on
+the single-stage cell equal the table below to the last digit printed.
 
 .. list-table:: Results
    :header-rows: 1
@@ -113,4 +115,5 @@ ota1_ac misses the specification's 50 dB at both hot crossings, by the same caus
 (see the OTA notes, Known limits). The high temperature, not the process, sets the loss: the
 fast transistors at 105 C and 1.08 V give 46.0 dB, below the 47.7 dB of ss_hot. The master loop
 keeps 55.2 deg at ff_lo_v, 0.2 deg above the specification's 55 deg, so it has no margin there.
-Every other figure holds. The startup bench was not run at the crossings.
+Every other figure holds. The startup bench was not run at the crossings: a run started by
+``make crossings`` was stopped before it ended, because the CI run needed the machine.
