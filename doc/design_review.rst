@@ -224,8 +224,10 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
        figure (``--tau-error-fast``, ``--tau-error-slow``) in place of its bandwidth estimate.
      - ``rc_tune`` with ``signoff sim`` at tt (two samples) and ss_hot: the loop's time constant
        reads +12.7 to +14.7 % in fast mode at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and
-       +2.3 % across R1, and +5.3 to +6.8 % and +9.2 % in slow mode. The sign-off run of this
-       change prints it at every corner and sample.
+       +2.3 % across R1, and +5.3 to +6.8 % and +9.2 % in slow mode. In the clean-clone CI run of
+       commit a2551de, at every corner with both samples: +11.6 to +21.0 % in fast mode (ss_hot,
+       sample 1) and +3.7 to +9.9 % in slow mode, while the rows' R1·C1 reads +0.5 to +4.1 % and
+       -2.2 to +2.3 %.
    * - C2
      - Every long resistor was one rppd instance, which hides its distributed delay (0.66 ns for
        a DAC unit, 3.0 ns for R2 at tt), and one coefficient set served both modes, so fast mode
