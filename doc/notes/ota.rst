@@ -88,8 +88,9 @@ input offset of ota1 is 0.82 mV sigma over 100 mismatch samples at tt, and that 
 1.6 mV over 50, run in ngspice with the kit's mismatch libraries outside signoff.
 
 ugbw_mhz is the unity crossing of the open-loop gain with the full integrator load. The
-loop gain of the first integrator crosses unity lower, at 81 MHz at ss_hot and 95 MHz at
-tt, because the input capacitance of ota1 (0.8 pF a side) and the DAC resistors load the
+loop gain of the first integrator crosses unity lower, and ota1_ac prints that crossing as
+fca_mhz: 80.5 MHz at ss_hot, 80.4 at ss_cold, 95.2 at tt and 112.8 at ff_cold in the CI run of
+commit a2551de. It is lower because the input capacitance of ota1 (0.8 pF a side) and the DAC resistors load the
 summing nodes. The real arrays cost about 10 % of ugbw_mhz against the cmim stand-ins they
 replaced, which leaves 155 MHz at ss_hot and ss_cold.
 
