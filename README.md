@@ -45,8 +45,8 @@ corners and samples that its row names.
 | First OTA phase margin | at least 55 deg | 83.4 deg | ff_cold | met (CI, schematic) |
 | Second OTA phase margin | at least 55 deg | 59.9 deg | ff_cold | met (CI, schematic) |
 | Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold | met (CI, schematic) |
-| Bias current after a supply ramp, share of typical | 0.5 to 2.0 | BIAS | ss_cold | met (CI, schematic) |
-| OTA output common-mode error after start-up | at most 20 mV | CMFB | CMFB_WHERE | met (CI, schematic) |
+| Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
+| OTA output common-mode error after start-up | at most 20 mV | 9.6 mV | ff_cold | met (CI, schematic) |
 | DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | DC_FAST | DC_FAST_WHERE | DC_FAST_STATUS |
 | DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | DC_SLOW | DC_SLOW_WHERE | DC_SLOW_STATUS |
 | DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | DCM_FAST | DCM_FAST_WHERE | DCM_FAST_STATUS |
