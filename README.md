@@ -130,22 +130,22 @@ on the deck that `signoff sim` writes, beside 8 to 12 other runs on this 8-core 
 
 The same fast-mode run took 7.6 s a period and 1,186 iterations before the strobe change and the
 removal of the preamplifier phases, beside 7 other runs. The CPU of an iteration grows with the
-machine's load, so the iteration count is the better measure of the circuit. The whole-modulator
-runs of the sign-off run at 874f48f, one job a core, took these wall times at about 83 % of a core:
+machine's load and differs between machines, so the iteration count is the better measure of the
+circuit. The machine of this landing is slower than the last one: beside other runs a Newton
+iteration of the whole modulator took about 12.4 to 13.8 ms against about 8.3 ms. The runs of the
+clean-clone CI run of commit a2551de, one job a core, took these wall times:
 
 | Bench | Runs | Periods | Time of one run |
 |---|---|---|---|
 | ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
-| startup | 4 corners | | about 8 minutes |
-| rc_tune | 4 corners x 2 samples | a search, a slave run and a loaded slave run in each mode | 33 to 37 minutes beside other runs (tt and ss_hot) |
-| dc_fast | 4 corners and 3 samples at tt | 208 | 30 to 33 minutes (capped at 60) |
-| dc_slow | 4 corners and 3 samples at tt | 208 | 32 to 34 minutes (capped at 60) |
-| sine_tt | tt | 592 | capped at 30 minutes, times out (needs about 90) |
+| startup | 4 corners | | about 16 minutes |
+| rc_tune | 4 corners x 2 samples | a search, a slave run and a loaded slave run in each mode | about 32 minutes |
+| dc_fast | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | DCF_TIME |
+| dc_slow | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | DCS_TIME |
+| sine_tt | tt | 592 | stopped at 2 minutes |
 
-A dc_fast run therefore costs about 7.7 s of CPU a period and a dc_slow run about 8.0 s. The whole
-`.ci/run` of commit 492f113 on a clean clone took 77 minutes on this 8-core machine and 494
-CPU-minutes (user and system time from `/usr/bin/time -v`), against 89 minutes and 593 CPU-minutes
-for commit 81d6bd1. That is still well above the 200 CPU-minutes aimed at, so it would not finish on
+In dc_fast at tt the search took 60,573 Newton iterations up to done and
+754 s. CI_COST_SENTENCE That is far above the 200 CPU-minutes aimed at, so it would not finish on
 a 2-core machine (`sim_cost` in the pending list).
 
 ## Use
