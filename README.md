@@ -47,7 +47,7 @@ corners and samples that its row names.
 | Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold | met (CI, schematic) |
 | Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
 | OTA output common-mode error after start-up | at most 20 mV | 9.6 mV | ff_cold | met (CI, schematic) |
-| DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | DC_FAST | DC_FAST_WHERE | DC_FAST_STATUS |
+| DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | -0.22 % FS | ff_cold | met (CI, schematic) |
 | DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | DC_SLOW | DC_SLOW_WHERE | DC_SLOW_STATUS |
 | DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | DCM_FAST | DCM_FAST_WHERE | DCM_FAST_STATUS |
 | DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | DCM_SLOW | DCM_SLOW_WHERE | DCM_SLOW_STATUS |
@@ -140,7 +140,7 @@ clean-clone CI run of commit a2551de, one job a core, took these wall times:
 | ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
 | startup | 4 corners | | about 16 minutes |
 | rc_tune | 4 corners x 2 samples | a search, a slave run and a loaded slave run in each mode | about 32 minutes |
-| dc_fast | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | DCF_TIME |
+| dc_fast | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | about 35 minutes (capped at 75) |
 | dc_slow | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | DCS_TIME |
 | sine_tt | tt | 592 | stopped at 2 minutes |
 
