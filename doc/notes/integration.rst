@@ -260,6 +260,43 @@ time and mean at every corner and sample that the setting still owes. signoff st
 39th, after 31 other runs, in the order of the locked rows, so it can't end inside CI's wall
 time however fast it runs, and it is stopped at 2 minutes rather than holding a core for 30.
 
+In the clean-clone CI run of commit a2551de the fast-mode DC decks with this setting found the
+same codes and done times as the trtol-1 decks of the last landing's CI run (commit 492f113, the
+same circuit but for the summer's weight units drawn separately), with means one code in 128
+apart:
+
+.. list-table:: dc_fast, loop from done at trtol 7 against the last landing's trtol 1
+   :header-rows: 1
+
+   * - Corner
+     - Code, trtol 7 / trtol 1
+     - Done (ns)
+     - Mean error (% FS), trtol 7 / trtol 1
+     - Analysis time (s)
+   * - tt
+     - 6 / 6
+     - 626.13
+     - 0.00 / +0.22
+     - 2,075
+   * - ss_hot
+     - 1 / 1
+     - 626.11
+     - 0.00 / +0.22
+     - 2,038
+   * - ss_cold
+     - 1 / 1
+     - 626.12
+     - 0.00 / +0.22
+     - 2,173
+   * - ff_cold
+     - 12 / 12
+     - 626.12
+     - -0.22 / 0.00
+     - 2,109
+
+That comparison is across two commits and two machines. A same-commit comparison against
+dc_fast_trtol1 and dc_slow_trtol1 at every corner and sample is not yet run.
+
 dc_slow stopped on a clock edge with a large maximum step
 ----------------------------------------------------------
 
