@@ -261,8 +261,8 @@ time and mean at every corner and sample that the setting still owes. signoff st
 time however fast it runs, and it is stopped at 2 minutes rather than holding a core for 30.
 
 In the clean-clone CI run of commit a2551de the fast-mode DC decks with this setting found the
-same codes and done times as the trtol-1 decks of the last landing's CI run (commit 492f113, the
-same circuit but for the summer's weight units drawn separately), with means one code in 128
+same codes as the trtol-1 decks of the last landing's CI run (commit 492f113, the same circuit but
+for the summer's weight units drawn separately), and at tt and ss_cold means one code in 128
 apart:
 
 .. list-table:: dc_fast, loop from done at trtol 7 against the last landing's trtol 1
@@ -281,7 +281,7 @@ apart:
    * - ss_hot
      - 1 / 1
      - 626.11
-     - 0.00 / +0.22
+     - 0.00 / not recorded
      - 2,038
    * - ss_cold
      - 1 / 1
@@ -291,10 +291,11 @@ apart:
    * - ff_cold
      - 12 / 12
      - 626.12
-     - -0.22 / 0.00
+     - -0.22 / not recorded
      - 2,109
 
-That comparison is across two commits and two machines. A same-commit comparison against
+The last landing recorded its worst mean (+0.22 % FS at tt and ss_cold) and each corner's code,
+but not each corner's mean. That comparison is across two commits and two machines. A same-commit comparison against
 dc_fast_trtol1 and dc_slow_trtol1 at every corner and sample is not yet run.
 
 dc_slow stopped on a clock edge with a large maximum step
