@@ -141,7 +141,7 @@ clean-clone CI run of commit a2551de, one job a core, took these wall times:
 | startup | 4 corners | | about 16 minutes |
 | rc_tune | 4 corners x 2 samples | a search, a slave run and a loaded slave run in each mode | about 32 minutes |
 | dc_fast | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | about 35 minutes (capped at 75) |
-| dc_slow | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | DCS_TIME |
+| dc_slow | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | about 39 minutes (capped at 75) |
 | sine_tt | tt | 592 | stopped at 2 minutes |
 
 In dc_fast at tt the search took 60,573 Newton iterations up to done and
