@@ -294,8 +294,11 @@ apart:
      - -0.22 / not recorded
      - 2,109
 
-The last landing recorded its worst mean (+0.22 % FS at tt and ss_cold) and each corner's code,
-but not each corner's mean. That comparison is across two commits and two machines. A same-commit comparison against
+The slow-mode decks found codes 6, 1, 2 and 13 at tt, ss_hot, ss_cold and ff_cold, done at
+2,501.1 ns, with means of +0.22, +0.22, 0.00 and 0.00 % FS and about 2,300 s of analysis time,
+where the last landing's trtol-1 decks found the same codes with a worst mean of +0.22 % FS at tt
+and ss_hot. The last landing recorded its worst mean and each corner's code, but not each
+corner's mean. That comparison is across two commits and two machines. A same-commit comparison against
 dc_fast_trtol1 and dc_slow_trtol1 at every corner and sample is not yet run.
 
 dc_slow stopped on a clock edge with a large maximum step
