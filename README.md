@@ -144,9 +144,9 @@ clean-clone CI run of commit a2551de, one job a core, took these wall times:
 | dc_slow | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | about 39 minutes (capped at 75) |
 | sine_tt | tt | 592 | stopped at 2 minutes |
 
-In dc_fast at tt the search took 60,573 Newton iterations and 754 s up to done (626 ns, about
-14.5 s a clock period at trtol 1 on this machine), and the 156 periods after done at trtol 7 took
-the other 1,321 s of its 2,075 s (about 8.5 s a period). CI_COST_SENTENCE That is far above the 200 CPU-minutes aimed at, so it would not finish on
+In dc_fast at tt the run took 60,573 Newton iterations and 754 s up to done (626 ns, 50.1
+periods, about 15 s a clock period at trtol 1 on this machine), and the 158 periods after done at
+trtol 7 took the other 1,321 s of its 2,075 s (about 8.4 s a period). CI_COST_SENTENCE That is far above the 200 CPU-minutes aimed at, so it would not finish on
 a 2-core machine (`sim_cost` in the pending list).
 
 ## Use
