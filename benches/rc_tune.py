@@ -282,6 +282,8 @@ def loop_tau_error(env, netlist, folder, mode, period, code):
 
 
 def main():
+    # --loaded adds the slave loaded like int1, which CI's wall time can't hold in the row bench
+    loaded = "--loaded" in sys.argv[1:]
     try:
         env = environment()
         if not COSIM.is_file():
@@ -292,15 +294,15 @@ def main():
         for mode, period in MODES.items():
             code, flag, cycles = search(env, netlist, folder, mode, period)
             tuned, untuned = slave_errors(env, netlist, folder, mode, period, code)
-            loop = loop_tau_error(env, netlist, folder, mode, period, code)
             figures.update({
                 f"tuned_error_{mode}_pct": tuned,
                 f"untuned_error_{mode}_pct": untuned,
-                f"loop_tau_error_{mode}_pct": loop,
                 f"code_{mode}": code,
                 f"range_{mode}": flag,
                 f"search_cycles_{mode}": cycles,
             })
+            if loaded:
+                figures[f"loop_tau_error_{mode}_pct"] = loop_tau_error(env, netlist, folder, mode, period, code)
     except (BenchError, ValueError, OSError) as error:
         print(f"rc_tune: {error}", file=sys.stderr)
         return 1
