@@ -217,8 +217,8 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
        probe at ss_hot read +24.9 % across R1 and +34.1 % from the input, and more with int1's
        loads, so the loop's time constant was about 13.5 % longer than the row judged.
      - high
-     - The rows keep R1·C1 across R1, the product that the tuning sets. rc_tune also runs a
-       slave loaded like int1 (seven DAC unit resistors a side to vcm, rin2 and the clocked
+     - The rows keep R1·C1 across R1, the product that the tuning sets. rc_tune_loaded (no row,
+       ``rc_tune --loaded``) also runs a slave loaded like int1 (seven DAC unit resistors a side to vcm, rin2 and the clocked
        quantizer on x1) and prints its time constant from the input step as
        ``loop_tau_error_fast_pct`` and ``loop_tau_error_slow_pct``. The loop script takes that
        figure (``--tau-error-fast``, ``--tau-error-slow``) in place of its bandwidth estimate.

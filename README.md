@@ -99,7 +99,7 @@ Block figures outside the rows, on the schematic:
 |---|---|---|---|
 | `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided; latch decision 2.43 ns (tt) and 3.05 ns (ss_cold) after the rising edge | `signoff sim` |
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
-| `rc_tune`, slave loaded like int1 | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
+| `rc_tune_loaded` (rc_tune with the slave loaded like int1) | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
 | `ota1_ac`, `ota2_ac`, `master_ac` at the crossed corners | four crossings | the figures of `doc/notes/corners.rst` | `make crossings` |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
@@ -139,9 +139,9 @@ clean-clone CI run of commit a2551de, one job a core, took these wall times:
 |---|---|---|---|
 | ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
 | startup | 4 corners | | about 16 minutes |
-| rc_tune | 4 corners x 2 samples | a search, a slave run and a loaded slave run in each mode | about 32 minutes |
-| dc_fast | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | about 35 minutes (capped at 75) |
-| dc_slow | 4 corners and 3 samples at tt | 208, of which 52 up to done at trtol 1 | about 39 minutes (capped at 75) |
+| rc_tune | 4 corners x 2 samples | a search and a slave run in each mode | about 32 minutes with the loaded slave, which has since moved to rc_tune_loaded (about 7 minutes less) |
+| dc_fast | 4 corners and 3 samples at tt | 208 (202 since), of which 50 up to done at trtol 1 | about 35 minutes (capped at 75) |
+| dc_slow | 4 corners and 3 samples at tt | 208 (202 since), of which 50 up to done at trtol 1 | about 39 minutes (capped at 75) |
 | sine_tt | tt | 592 | stopped at 2 minutes |
 
 In dc_fast at tt the run took 60,573 Newton iterations and 754 s up to done (626 ns, 50.1
