@@ -48,17 +48,16 @@ corners and samples that its row names.
 | Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
 | OTA output common-mode error after start-up | at most 20 mV | 9.6 mV | ff_cold | met (CI, schematic) |
 | DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | -0.22 % FS | ff_cold | met (CI, schematic) |
-| DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | DC_SLOW | DC_SLOW_WHERE | DC_SLOW_STATUS |
-| DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | DCM_FAST | DCM_FAST_WHERE | DCM_FAST_STATUS |
-| DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | DCM_SLOW | DCM_SLOW_WHERE | DCM_SLOW_STATUS |
+| DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | +0.22 % FS | tt and ss_hot | met (CI, schematic) |
+| DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | +0.45 % FS | tt, sample 2 | met (CI, schematic) |
+| DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | +0.45 % FS | tt, sample 2 | met (CI, schematic) |
 | SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 57.5 dB outside CI, earlier circuit | tt | pending: stopped in CI (simulation cost) |
 | Fast-mode power, tt | at most 5 mW | 1.94 mW outside CI, earlier circuit | tt | pending: measured by the sine |
 | Model agreement and model SNDR | | none | | pending: the model is not built |
 | Tuning logic bench, reset test and flow | | none | | pending: not built |
 
 The whole-modulator decks run the search at trtol 1 and the loop from done at trtol 7 (Simulation
-cost). The DC searches found SEARCH_CODES, as rc_tune did (6 at tt, 1 at ss_hot, 1 or 2 at
-ss_cold and 13 at ff_cold in both modes).
+cost). The DC searches found 6, 1, 1 and 12 in fast mode and 6, 1, 2 and 13 in slow mode at tt, ss_hot, ss_cold and ff_cold. rc_tune found 6, 1, 1 or 2 and 13 in both modes.
 
 A two-stage ota1 (a common-source stage after the folded cascode, with Miller compensation) read
 74.4 to 82.7 dB over the corners in ota1_ac, but its common-mode loop latched with the outputs near
@@ -146,7 +145,7 @@ clean-clone CI run of commit a2551de, one job a core, took these wall times:
 
 In dc_fast at tt the run took 60,573 Newton iterations and 754 s up to done (626 ns, 50.1
 periods, about 15 s a clock period at trtol 1 on this machine), and the 158 periods after done at
-trtol 7 took the other 1,321 s of its 2,075 s (about 8.4 s a period). CI_COST_SENTENCE That is far above the 200 CPU-minutes aimed at, so it would not finish on
+trtol 7 took the other 1,321 s of its 2,075 s (about 8.4 s a period). The whole `.ci/run` of commit a2551de on a clean clone took 125 minutes on this 8-core machine and 848 CPU-minutes (user and system time from `/usr/bin/time -v`), against 77 minutes and 494 CPU-minutes for commit 492f113 on the last landing's machine. That is over CI's 120 minutes, so the loaded slave then left the row bench and the DC records were cut to 202 periods, about 10 minutes less by estimate; that change was not timed in a full CI run. Both figures are far above the 200 CPU-minutes aimed at, so it would not finish on
 a 2-core machine (`sim_cost` in the pending list).
 
 ## Use
