@@ -109,13 +109,21 @@ def simulate(amplitude, cycles, mode, weights, delay, k1=1.0, k2=K2, r2_delay=0.
     return levels, peak1, peak2, overload, record
 
 
+AMPLITUDES = np.arange(1, 101) / 100
+
+
+def last_stable(overload):
+    """For each row of overloads over AMPLITUDES, the largest amplitude below the first that
+    overloads the quantizer by more than one step, or 0 when the smallest already does."""
+    over = np.atleast_2d(overload) > 1 / (LEVELS - 1) + 1e-9
+    first = np.where(over.any(axis=1), over.argmax(axis=1), AMPLITUDES.size)
+    return np.where(first > 0, AMPLITUDES[first - 1], 0.0)
+
+
 def stable_amplitude(mode, weights, delay, cycles=2048, **plant):
     """Largest sine amplitude in FS (steps of 0.01) below the first at which the quantizer overloads."""
-    amplitudes = np.arange(1, 101) / 100
-    _, _, _, overload, _ = simulate(amplitudes, cycles, mode, weights, delay, **plant)
-    over = np.nonzero(overload > 1 / (LEVELS - 1) + 1e-9)[0]
-    first = over[0] if over.size else amplitudes.size
-    return float(amplitudes[first - 1]) if first else 0.0
+    _, _, _, overload, _ = simulate(AMPLITUDES, cycles, mode, weights, delay, **plant)
+    return float(last_stable(overload)[0])
 
 
 def swings(mode, weights, delay, amplitude, cycles=2048, **plant):
@@ -143,16 +151,13 @@ def design_for_range(mode, low, high, k1_design=1.0, candidates=None, cycles=204
         candidates = np.round(np.arange(0.30, 0.72, 0.02), 2)
     candidates = np.asarray(candidates, dtype=float)
     weights = np.array([summer_weights(delay, k1_design) for delay in candidates]).T
-    amplitudes = np.arange(1, 101) / 100
-    grid = np.repeat(weights, amplitudes.size, axis=1)
+    grid = np.repeat(weights, AMPLITUDES.size, axis=1)
     stable = np.full(candidates.size, np.inf)
     sqnr = np.full(candidates.size, np.inf)
     band = CLOCK_HZ[mode] / (2 * OSR[mode])
     for end in (low, high):
-        _, _, _, overload, _ = simulate(np.tile(amplitudes, candidates.size), cycles, mode, grid, end, **plant)
-        over = (overload > 1 / (LEVELS - 1) + 1e-9).reshape(candidates.size, amplitudes.size)
-        first = np.where(over.any(axis=1), over.argmax(axis=1), amplitudes.size)
-        stable = np.minimum(stable, np.where(first > 0, amplitudes[first - 1], 0.0))
+        _, _, _, overload, _ = simulate(np.tile(AMPLITUDES, candidates.size), cycles, mode, grid, end, **plant)
+        stable = np.minimum(stable, last_stable(overload.reshape(candidates.size, AMPLITUDES.size)))
         levels, _, _, _, tone = simulate(np.full(candidates.size, 0.5), cycles, mode, weights, end, **plant)
         values = [spectrum.sndr_db(levels[:, k], CLOCK_HZ[mode], band, tone) for k in range(candidates.size)]
         sqnr = np.minimum(sqnr, values)
