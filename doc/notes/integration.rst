@@ -76,6 +76,12 @@ ss_cold, where the 32-cycle wait had found 2. rc_tune at every corner with both 
 same codes with 16 and with 32 cycles. The wait stays at 32 cycles in this circuit, because at 16
 the common mode is still settling at ss_cold, and the saving is 16 periods of a 208-period DC deck.
 
+The wait is now 24 cycles, the point at which the startup rows judge the bias and the common mode
+after the 100 ns ramp (cm_error_mv 8.5 mV at ss_cold in the run above, against 10.6 mV after 16
+cycles). It was cut for CI time: eight periods at trtol 1 in each of the 14 DC runs and in each
+of rc_tune's 16 searches, about 50 CPU-minutes of a CI run. Done now rises 40 cycles after the
+release (44 with the code-0 trial), the DC decks are 194 periods long and the sine 584.
+
 The DC benches read their codes from done + 16 rather than done + 32. On the two 16-cycle records
 above, the mean error read the same within one code in 128 (0.0000 or 0.2232 % FS) for every start
 from done + 8 to done + 48. With the code-0 trial a search can end 54 cycles after the release, so
