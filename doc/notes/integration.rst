@@ -307,6 +307,29 @@ and ss_hot. The last landing recorded its worst mean and each corner's code, but
 corner's mean. That comparison is across two commits and two machines. A same-commit comparison against
 dc_fast_trtol1 and dc_slow_trtol1 at every corner and sample is not yet run.
 
+About half of the time points a period after done are the comb's. Each forced point cuts the next
+step to a tenth of the 0.25 ns spacing, so the windows after both clock edges hold about 105 of
+the 190 accepted points a period (dc_fast at tt in the CI run of a2551de). A comb after the rising
+edge alone was tried on the decks that ``signoff sim`` wrote at commit 93f2b20, run in ngspice
+beside four to six other runs:
+
+.. list-table:: Comb after the rising edge alone against both edges
+   :header-rows: 1
+
+   * - Deck
+     - Both edges
+     - Rising edge alone
+   * - dc_fast at ss_cold
+     - code 1, done 526.12 ns, 0.00 % FS, 160,408 iterations, 40,442 points
+     - code 1, done 526.12 ns, +0.22 % FS, 143,457 iterations, 32,671 points
+   * - dc_slow at ff_cold
+     - code 13, 0.00 % FS in the CI run of a2551de (208 periods, 32-cycle wait)
+     - code 13, done 2,101.1 ns, 0.00 % FS, 151,218 iterations
+
+It ran through both decks and saved about 11 % of the iterations. It was not taken, because two
+runs are too few to show that no corner or sample stops in the strobe after the falling edge, and
+a stop fails the CI run.
+
 dc_slow stopped on a clock edge with a large maximum step
 ----------------------------------------------------------
 
