@@ -24,6 +24,16 @@ ccm vcm 0 100p
 
 xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 
+* time points every 0.25 ns from 1.25 to 4 ns after each clock edge, where the strobe chain flips
+* and the comparators latch; without them ff_cold stopped with "timestep too small" 1.4 ns after
+* an edge. The sources drive nothing but their own resistors.
+vcomb1 comb1 0 pulse(0 1 3.25n 0.25n 0.25n 0.25n {tper/2})
+rcomb1 comb1 0 1k
+vcomb2 comb2 0 pulse(0 1 4.25n 0.25n 0.25n 0.25n {tper/2})
+rcomb2 comb2 0 1k
+vcomb3 comb3 0 pulse(0 1 5.25n 0.25n 0.25n 0.25n {tper/2})
+rcomb3 comb3 0 1k
+
 vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p {duty*tper-100p} {tper})
 rclk clk_s clk 50
 xclkgen clk ph1 ph2 bp dh stb stbb stbd ckr ckrb vdd 0 clkgen

@@ -190,15 +190,17 @@ def report(mode, label, weights, design_delay, ends, plant, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--fast-range", type=float, nargs=2, default=(0.52, 0.68), metavar=("LOW", "HIGH"),
+    # loop_delay's centroids over 45 to 55 % duty, from signoff sim at tt, ss_hot and ss_cold;
+    # ff_cold did not finish, and R2's delay is the tt figure
+    parser.add_argument("--fast-range", type=float, nargs=2, default=(0.547, 0.684), metavar=("LOW", "HIGH"),
                         help="fast-mode DAC delay range in periods")
-    parser.add_argument("--slow-range", type=float, nargs=2, default=(0.47, 0.58), metavar=("LOW", "HIGH"),
+    parser.add_argument("--slow-range", type=float, nargs=2, default=(0.456, 0.583), metavar=("LOW", "HIGH"),
                         help="slow-mode DAC delay range in periods")
     parser.add_argument("--ugbw-mhz", type=float, default=250.0, help="ota1 unity-gain bandwidth at typical")
     parser.add_argument("--tau-error-fast", type=float,
                         help="rc_tune's loop_tau_error_fast_pct, in place of the estimate from ugbw")
     parser.add_argument("--tau-error-slow", type=float, help="rc_tune's loop_tau_error_slow_pct")
-    parser.add_argument("--r2-delay-ns", type=float, default=3.0, help="distributed delay of R2")
+    parser.add_argument("--r2-delay-ns", type=float, default=2.77, help="distributed delay of R2")
     parser.add_argument("--cycles", type=int, default=4096)
     args = parser.parse_args()
 

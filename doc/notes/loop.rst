@@ -13,8 +13,8 @@ The time-stepped loop in the script carries three departures from the ideal loop
 * the DAC delay, a fraction of the period at which the DAC level changes,
 * int1's effective k1, lower than the tuned R1·C1 gives, because ota1 adds about G/w_u to C1
   (G = 2/R1 at the virtual ground), and
-* the distributed delay of R2, taken as a pure delay of x1 into int2 (3.0 ns for 200 kOhm in
-  eight pieces at tt, 0.24 T in fast mode and 0.06 T in slow mode).
+* the distributed delay of R2, taken as a pure delay of x1 into int2 (``r2_delay_ns`` of
+  ``loop_delay``, below).
 
 int1's effective k1 comes from rc_tune's slave loaded like int1 (``--tau-error-fast``,
 ``--tau-error-slow``, in %), or else from the unity-gain bandwidth (``--ugbw-mhz``) as
@@ -23,14 +23,103 @@ stable amplitude of at least 0.65 FS at both ends of its range and has the highe
 at its worse end. The peak NTF gain that the script prints is that of the ideal-k1 loop. The
 stable amplitude and SQNR come from the time-stepped loop with all three departures.
 
+Resistors in pieces
+-------------------
+
+The kit's rppd model lumps the body capacitance of an instance at its two ends, so a single
+instance between two stiff nodes (a reference and a virtual ground) shows almost none of its
+distributed delay, which is about RC/6 for the current into the far end. Every long resistor is
+therefore drawn as series rppd pieces, each its own instance. A ladder of N pieces gives
+(1 - 1/N^2) of the distributed delay, 94 % at four pieces and 98 % at eight. Four pieces miss
+about 0.04 ns of a DAC unit's 0.67 ns (0.003 T in fast mode), so the fourteen DAC resistors get
+four. R2's delay is a quarter period in fast mode, and four pieces would miss 0.19 ns of it
+(0.015 T), so R2 gets eight. R1 gets four, and so does every R1-sized unit of R_m, so that R_m
+stays three R1 units piece for piece and the master keeps tracking R1.
+
+Each piece adds one pair of contact heads (50 Ohm at 1.4 um, 35 Ohm at 2 um and 70 Ohm at 1 um,
+at tt), so the pieces are shortened to keep each total:
+
+=============  =====  ======  ======================  ===============  ===========================
+Resistor       Width  Pieces  Piece length            Total length     Value at tt
+=============  =====  ======  ======================  ===============  ===========================
+DAC unit       1.4 um 4       94.8 um                 379.2 um (-0.8)  70,024 Ohm (70,022 before)
+R1 (rin)       2 um   4       19.02 um                76.08 um (-0.82) 9,971 Ohm (9,972 before)
+R_m unit       2 um   4       19.02 um                as R1            3 x R1 a side
+R2 (rin2)      1 um   8       97.01 um                776.1 um (-1.9)  199,948 Ohm (199,952 before)
+=============  =====  ======  ======================  ===============  ===========================
+
+The values come from an operating point of the netlisted pieces and of the former single
+instances at tt. Every total is within 0.01 % of its former value. The divider in
+``master_rc`` carries no signal current, so it stays as it was.
+
+The pieces add 80 rppd instances to the whole modulator. On a 16-period fast-mode deck at tt
+(``dc_fast`` with ``ovr`` high and the override code 6, 200 ns, plain ngspice on one thread), the
+run took 18,456 Newton iterations against 18,176 with single instances (1,154 against 1,136 a
+period, operating point included) and 3,357 time points against 3,385. The CPU times, 180 s
+and 236 s, came from runs made one after the other beside different loads, so they do not
+compare. After the first period both runs gave codes between 4 and 6 with a mean of 5.14 over
+14 codes (5.25 for the +0.5 FS input), x1 within 0.23 V and x2 within 0.10 V differential, so
+the loop runs with the pieces. The code sequences part after the seventh code.
+
+Loop delay
+----------
+
+``loop_delay`` measures the delay as the modulator has it. The quantizer, the clock generator,
+the DAC and int1 are wired as in the top level, with ``bias_gen``, the code decoder at code 6 and
+int2 behind int1. The DAC drives int1's virtual grounds through 0 V sources, so ota1 with its
+real ``cap_array`` and ``rin`` holds them. The summer's u, x1 and x2 carry one level from 50 Ohm
+sources, so that the decisions are set by the bench. The loop delay of an edge is the centroid
+(first moment) of the differential DAC current step, from the rising clock edge at which the
+comparators sample to the next falling edge, where the following step starts, in periods. The
+50 % crossing of the same step is printed beside it (``loop_delay_half_*``).
+
+Each run calibrates the summer first (gain from the level to yp - yn at the strobe, the
+direct-path step per unit and the offset), then sets the levels that put the summer output 3 mV
+above and below comparator 3's threshold while the code alternates between 3 and 4. The
+figure is the mean of one rising and one falling step at this small overdrive, because a
+comparator near its threshold resolves last. The same run steps the code between 0 and 7 at
+a large overdrive (over 60 mV on every comparator), printed as ``loop_delay_large_*``. The bench
+stops with an error when a decision is not the intended code. R2's delay is measured in the
+same deck on a second int2 (rin2, ota2 and ``cap_array_small``): the centroid of the current
+into ota2's virtual grounds less the centroid of a 20 mV x1 step at rin2's input.
+
+Figures from ``signoff sim signoff/scribetune.toml loop_delay --corner C`` (C = tt, ss_hot,
+ss_cold) at commit 86e6847, before the comb of time points was added, with the small overdrive
+and in periods. ff_cold did not finish (design failures below).
+
+======================  ==============  ==============  ==============
+Mode, duty              tt              ss_hot          ss_cold
+======================  ==============  ==============  ==============
+fast, 45 %              0.547 (0.541)   0.583 (0.569)   0.584 (0.571)
+fast, 50 %              0.597 (0.591)   0.633 (0.619)   0.632 (0.621)
+fast, 55 %              0.647 (0.641)   0.684 (0.669)   0.682 (0.671)
+slow, 45 %              0.456 (0.472)   0.475 (0.480)   0.483 (0.480)
+slow, 50 %              0.505 (0.522)   0.525 (0.530)   0.533 (0.530)
+slow, 55 %              0.553 (0.572)   0.574 (0.580)   0.583 (0.580)
+fast, 50 %, large       0.583 (0.589)   0.629 (0.619)   0.619 (0.619)
+slow, 50 %, large       0.475 (0.521)   0.514 (0.529)   0.519 (0.530)
+r2_delay_ns             2.77 (2.82)     3.63 (3.22)     3.31 (3.07)
+======================  ==============  ==============  ==============
+
+The 50 % crossing is in parentheses. The rows marked large are the steps between codes 0 and 7
+at 50 % duty, with at least 255 mV at comparator 3. The small overdrive came out at 2.8 to 3.0 mV.
+The delay rises by 0.05 T for every 5 % of duty, since the DAC is retimed on the falling edge,
+and the slow corners add 0.035 T in fast mode. A small overdrive costs up to 0.015 T in fast
+mode against a large one. In slow mode the centroid falls up to 0.8 ns before the 50 % crossing
+for one unit and 2.3 ns for seven at tt, where fast mode has them within 0.2 ns: the current
+after a slow-mode step is not flat over the 30 ns to the end of the window, and the cause is not
+traced. R2's delay is 2.8 ns at tt and up to 3.6 ns at ss_hot, 0.22 to 0.29 T in fast mode.
+The measured ranges are 0.547 to 0.684 T in fast mode and 0.456 to 0.583 T in slow mode, and
+they are the defaults of ``scribetune/loop.py``.
+
 Figures
 -------
 
-``make loop`` run as ``python3 -m scribetune.loop --tau-error-fast 13.7 --tau-error-slow 6.0``, the
-means of rc_tune's two samples at tt on the single-stage ota1 (``signoff sim``, tuning notes),
-with the default delay ranges of 0.52 to 0.68 T in fast mode and 0.47 to 0.58 T in slow mode.
-Those ranges are estimates for DAC units drawn in pieces over 45 to 55 % duty. No bench measures
-the loop delay yet.
+The figures come from ``python3 -m scribetune.loop --fast-range 0.547 0.684 --slow-range 0.456
+0.583 --r2-delay-ns 2.77 --tau-error-fast 13.7 --tau-error-slow 6.0``, with the ranges and R2's
+delay that ``loop_delay`` measured (tt, ss_hot and ss_cold) and the means of rc_tune's two samples
+at tt on the single-stage ota1 (``signoff sim``, tuning notes). These are now the script's
+defaults apart from the two tau errors.
 
 .. list-table::
    :header-rows: 1
@@ -47,43 +136,80 @@ the loop delay yet.
      - 0.943
    * - design delay (T)
      - 0.46
-     - 0.50
+     - 0.56
      - 0.46
      - 0.44
    * - c1, c2, c
      - 1.96, 4.00, 0.796
-     - 2.27, 4.55, 0.875
+     - 2.34, 4.55, 0.997
      - 1.96, 4.00, 0.796
      - 2.06, 4.24, 0.757
    * - stable amplitude at the low end (FS)
-     - 0.88
-     - 0.79
+     - 0.85
+     - 0.76
      - 0.79
      - 0.76
    * - stable amplitude at the high end (FS)
+     - 0.83
      - 0.82
-     - 0.78
      - 0.80
      - 0.71
    * - peak NTF gain, ideal k1, high end
-     - 8.06
-     - 5.55
-     - 3.90
-     - 4.30
+     - 8.45
+     - 3.97
+     - 3.95
+     - 4.37
    * - peak SQNR at the middle of the range (dB)
-     - 61.2
-     - 64.1
+     - 61.1
+     - 64.4
      - 79.6
      - 78.4
 
-int1's loss of k1 and R2's delay both damp the loop, so the present weights stay stable at the
-fast range's high end (0.82 FS), where the ideal loop at 0.68 T keeps only 0.48 FS. The same
-damping costs in-band noise: the present weights give 61.2 dB of peak SQNR in fast mode, and
-the fast mode's own design, which raises c1 and c2 by 1/k1 and designs for 0.50 T, recovers
-64.1 dB. In slow mode the own design reads 1.2 dB below the present weights in the middle of
+Every column keeps at least 0.71 FS stable at both ends of its measured range, above the 0.6 FS
+aimed at. int1's loss of k1 and R2's delay both damp the loop, so the present weights stay
+stable at the fast range's high end (0.83 FS), where the ideal loop's peak NTF gain is 8.45. The
+same damping costs in-band noise: the present weights give 61.1 dB of peak SQNR in fast mode,
+and the fast mode's own design, which raises c1 and c2 by 1/k1 and designs for 0.56 T, gives
+64.4 dB. In slow mode the own design reads 1.2 dB below the present weights in the middle of
 the range. Its choice rests on the SQNR at 0.5 FS at the worse end of the range, which the script
 does not print, so the slow-mode design is not shown to be better than the present weights.
+The ranges leave out ff_cold, whose delays should lie below tt's, so the fast range's low end
+may reach lower.
 
 The summer has one weight set, so the own designs are not built. Taking them needs weights
-set by the mode pin and the DAC units, R1, R2 and R_m drawn in pieces, so that the transistor
-runs show the delays that the script assumes.
+set by the mode pin.
+
+Design failures
+---------------
+
+Loop delay bench at reltol 1e-4
+   The first ``loop_delay`` run used the project's reltol of 1e-4 without KLU and cost about
+   40 s of CPU a fast period, which put four corners out of reach. The deck now takes the
+   whole-modulator decks' tolerances (reltol 2e-3 and KLU).
+
+Calibration levels of 1 V and 3 V
+   ngspice's ``vector(n)`` holds 0 to n - 1, not zeros, so the levels left at their initial value
+   came out as 1 V and 3 V and the calibration read a summer gain of 6.2. A comparison (``gt``)
+   on whole vectors also fails in ngspice, and batch mode carries on past the error with the old
+   value. Every vector is now zeroed when it is made, and the codes are read point by point.
+
+First decisions after the supply ramp
+   At tt and ss_hot the first one or two decisions after the supply ramp did not follow the summer
+   input (code 0 for a +0.3 V level), so the calibration compared two equal codes. Every run now
+   starts with three decisions of 7, 0 and 7 that are not used.
+
+Vectors lost between runs
+   A vector made after a transient belongs to that transient's plot, and ngspice does not find it
+   once the next transient has run. The calibrated levels vanished after the first run, so the
+   second run drove the summer at zero and decided 6 where 3 was set. Every result that outlives
+   a run is now an element of a vector made before the first transient.
+
+Timestep too small at ff_cold
+   ``loop_delay`` at ff_cold stopped with "timestep too small" 1.4 ns after a rising edge in a
+   fast-mode run, where the strobe chain flips and the comparators latch. The deck now carries
+   the comb of isolated sources that the whole-modulator decks use, which forces time points
+   every 0.25 ns from 1.25 to 4 ns after each edge. With the comb, ff_cold passed the three
+   fast-mode runs and slow mode at 45 %, then decided 3 where 4 was set with 3 mV of overdrive
+   in slow mode at 50 % (the calibration is made in fast mode), and stopped again with
+   "timestep too small" 1.4 ns after the last edge of that run, inside the comb's window.
+   ff_cold has no figures yet.
