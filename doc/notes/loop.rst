@@ -73,18 +73,19 @@ sources, so that the decisions are set by the bench. The loop delay of an edge i
 comparators sample to the next falling edge, where the following step starts, in periods. The
 50 % crossing of the same step is printed beside it (``loop_delay_half_*``).
 
-Each run calibrates the summer first (gain from the level to yp - yn at the strobe, the
-direct-path step per unit and the offset), then sets the levels that put the summer output 3 mV
+The bench first calibrates the summer in fast mode at 50 % duty (gain from the level to
+yp - yn at the strobe, the direct-path step per unit and the offset) and then, in every run, sets
+the levels that put the summer output 3 mV
 above and below comparator 3's threshold while the code alternates between 3 and 4. The
 figure is the mean of one rising and one falling step at this small overdrive, because a
-comparator near its threshold resolves last. The same run steps the code between 0 and 7 at
-a large overdrive (over 60 mV on every comparator), printed as ``loop_delay_large_*``. The bench
+comparator near its threshold resolves last. The runs at 50 % duty also step the code between
+0 and 7 at a large overdrive (over 60 mV on every comparator), printed as ``loop_delay_large_*``. The bench
 stops with an error when a decision is not the intended code. R2's delay is measured in the
 same deck on a second int2 (rin2, ota2 and ``cap_array_small``): the centroid of the current
 into ota2's virtual grounds less the centroid of a 20 mV x1 step at rin2's input.
 
 Figures from ``signoff sim signoff/scribetune.toml loop_delay --corner C`` (C = tt, ss_hot,
-ss_cold) at commit 86e6847, before the comb of time points was added, with the small overdrive
+ss_cold) at commit ed1b1ca, before the comb of time points was added, with the small overdrive
 and in periods. ff_cold did not finish (design failures below).
 
 ======================  ==============  ==============  ==============
