@@ -1,0 +1,165 @@
+reset_hold: integrators and master held in reset from a supply ramp, then released
+
+* the arrays' reset switches tie every ota output to an input from t = 0, and the supply ramps
+* from zero in 100 ns with clkgen running, so every output starts the hold at 0 V. After 10
+* cycles every output is pulled to vdd through a real switch for 10 ns, after 25 cycles to vss,
+* and the hold ends after 40 cycles, so the operating point is reached from either rail
+* int1 has rin, the dac units' resistors to vcm and the real arrays at code 6 in fast mode; it
+* drives int2 through rin2, and 0.2 pF a side stands in for the summer inputs
+* reset_cm_mv and reset_diff_mv are the worst output common-mode error and differential output
+* of the three otas over the cycle before each pull and before release, release_cm_mv the worst
+* common-mode error over the fifth cycle after release
+
+.include ../spice/integ1.spice
+.include ../spice/integ2.spice
+.include ../spice/master.spice
+
+.param tramp=100n
+.param tclk=12.5n
+.param tup={tramp+10*tclk}
+.param tdown={tramp+25*tclk}
+.param trel={tramp+40*tclk}
+
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vcm cm 0 {vcm}
+vrp rp 0 {vrefp}
+vrn rn 0 {vrefn}
+vhold hold 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
+
+* bench clock, 50 ohm and 50 ps edges
+vclk clks 0 pulse(0 {vdd} 0.1n 50p 50p {tclk/2-50p} {tclk})
+rclk clks clk 50
+xclk clk ph1 ph2 bp dh stb stbb stbd ckr ckrb vdd 0 clkgen
+
+xbias vdd 0 vbn vbp vbnc vbpc bias_gen
+
+* array gate lines at code 6, fast mode
+vhi hi 0 {vdd}
+
+* first integrator, inputs at vcm through 50 ohm
+rsi cm in1 50
+xi1 in1 in1 g1p g1n o1p o1n cm ph1 ph2 0 hi hi 0 hi 0 0 hi 0 0 0 0 hi hi hi hi 0 hi hold
++ vbn vbp vbnc vbpc vdd 0 integ1
+xdp g1p cm 0 rppd w=1.4u l=377u b=0 m=7
+xdn g1n cm 0 rppd w=1.4u l=377u b=0 m=7
+xs1p o1p 0 cap_cmim w=11.5u l=11.5u m=1
+xs1n o1n 0 cap_cmim w=11.5u l=11.5u m=1
+
+* second integrator
+xi2 o1p o1n g2p g2n o2p o2n cm ph1 ph2 0 hi hi 0 hi 0 0 hi 0 0 0 0 hi hi hi hi 0 hi hold
++ vbn vbp vbnc vbpc vdd 0 integ2
+xs2p o2p 0 cap_cmim w=11.5u l=11.5u m=1
+xs2n o2n 0 cap_cmim w=11.5u l=11.5u m=1
+
+* master integrator, not integrating
+xm clk 0 hi hi 0 hi 0 0 hi 0 0 0 0 hi hi hi hi 0 hi hold 0 0 mcmp ph1 ph2 rp rn cm
++ vbn vbp vbnc vbpc vdd 0 master
+
+* pull switches
+vfp fp 0 pwl(0 {vdd} {tup} {vdd} {tup+50p} 0 {tup+10n} 0 {tup+10.05n} {vdd})
+vfn fn 0 pwl(0 0 {tdown} 0 {tdown+50p} {vdd} {tdown+10n} {vdd} {tdown+10.05n} 0)
+xfp1p o1p fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xfp1n o1n fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xfp2p o2p fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xfp2n o2n fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xfpmp xm.outp fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xfpmn xm.outn fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xfn1p o1p fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xfn1n o1n fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xfn2p o2p fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xfn2n o2n fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xfnmp xm.outp fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xfnmn xm.outn fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+
+.control
+set num_threads=1
+save v(o1p) v(o1n) v(o2p) v(o2n) v(xm.outp) v(xm.outn) v(xm.rst) v(cm) v(fp) v(fn)
+tran 0.1n 665n 0 0.5n uic
+let cm1 = (v(o1p)+v(o1n))/2-v(cm)
+let cm2 = (v(o2p)+v(o2n))/2-v(cm)
+let cm3 = (v(xm.outp)+v(xm.outn))/2-v(cm)
+let d1 = v(o1p)-v(o1n)
+let d2 = v(o2p)-v(o2n)
+let d3 = v(xm.outp)-v(xm.outn)
+
+* held: the cycle before each pull and before release
+let worst_cm = 0
+let worst_diff = 0
+let worst_rel = 0
+foreach window 212.5n 400n 587.5n
+  let ta = $window
+  let tb = ta + 12.5n
+  meas tran h1 avg cm1 from=$&ta to=$&tb
+  meas tran h2 avg cm2 from=$&ta to=$&tb
+  meas tran h3 avg cm3 from=$&ta to=$&tb
+  meas tran e1 avg d1 from=$&ta to=$&tb
+  meas tran e2 avg d2 from=$&ta to=$&tb
+  meas tran e3 avg d3 from=$&ta to=$&tb
+  let hc = vector(3)
+  let hd = vector(3)
+  let hc[0] = 1000*h1
+  let hc[1] = 1000*h2
+  let hc[2] = 1000*h3
+  let hd[0] = 1000*e1
+  let hd[1] = 1000*e2
+  let hd[2] = 1000*e3
+  echo "held to $window: common-mode error of ota1, ota2 and the master $&hc mV, differential $&hd mV"
+  let k = 0
+  while k < 3
+    if abs(hc[k]) > abs(worst_cm)
+      let worst_cm = hc[k]
+    end
+    if abs(hd[k]) > abs(worst_diff)
+      let worst_diff = hd[k]
+    end
+    let k = k + 1
+  end
+end
+
+* released: the fifth cycle after release
+meas tran r1 avg cm1 from=650n to=662.5n
+meas tran r2 avg cm2 from=650n to=662.5n
+meas tran r3 avg cm3 from=650n to=662.5n
+let rc = vector(3)
+let rc[0] = 1000*r1
+let rc[1] = 1000*r2
+let rc[2] = 1000*r3
+echo "released: common-mode error of ota1, ota2 and the master $&rc mV"
+let k = 0
+while k < 3
+  if abs(rc[k]) > abs(worst_rel)
+    let worst_rel = rc[k]
+  end
+  let k = k + 1
+end
+
+* the pulls reach the rails
+meas tran up1 find v(o1p) at=220n
+meas tran down1 find v(o1p) at=407.5n
+if up1 < 0.9
+  echo "error: the pull to vdd did not reach the first integrator's output"
+  quit 1
+end
+if down1 > 0.3
+  echo "error: the pull to vss did not reach the first integrator's output"
+  quit 1
+end
+meas tran rsth find v(xm.rst) at=600n
+if rsth < 0.9
+  echo "error: the master's array reset is not on through the hold"
+  quit 1
+end
+
+echo "reset_cm_mv = $&worst_cm"
+echo "reset_diff_mv = $&worst_diff"
+echo "release_cm_mv = $&worst_rel"
+if abs(worst_cm) > 100
+  echo "error: an ota output common mode sat more than 100 mV from vcm in the hold"
+  quit 1
+end
+if abs(worst_rel) > 100
+  echo "error: an ota output common mode sat more than 100 mV from vcm after release"
+  quit 1
+end
+.endc
+.end
