@@ -14,6 +14,8 @@ vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}
+* the output-stage gates start near a threshold, or the operating point at ff_cold fails
+.nodeset v(xo1f.gp)=0.4 v(xo1f.gn)=0.4 v(xo1s.gp)=0.4 v(xo1s.gn)=0.4
 
 * fast mode
 xrmfp rp vgfp 0 rppd w=1u l=115.8u b=0 m=1
