@@ -172,9 +172,9 @@ C {lab_pin.sym} 20 900 0 1 {name=l82 lab=vdd}
 T {cm error pair tail, 40 uA} 60 850 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=MCS l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1060 0 0 {name=l83 lab=vcm}
-C {lab_pin.sym} 20 1090 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 20 1090 0 1 {name=l84 lab=cd}
 C {lab_pin.sym} 20 1060 0 1 {name=l85 lab=ct}
-T {cm error pair, reference side} 60 1010 0 0 0.16 0.16 {}
+T {cm error pair, reference side, drains into the start-up sense} 60 1010 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1060 0 0 {name=MCR l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 1030 0 1 {name=l86 lab=ct}
 C {lab_pin.sym} 320 1060 0 0 {name=l87 lab=cms}
@@ -333,6 +333,37 @@ C {lab_pin.sym} 1600 1930 0 1 {name=l186 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 1900 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1800 1870 0 1 {name=l187 lab=outn}
 C {lab_pin.sym} 1800 1930 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1060 0 0 {name=MSD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 1030 0 1 {name=l300 lab=cd}
+C {lab_pin.sym} 3780 1060 0 0 {name=l301 lab=cd}
+C {lab_pin.sym} 3820 1090 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 3820 1060 0 1 {name=l303 lab=vss}
+T {diode for the reference-side current} 3860 1010 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4140 1060 0 0 {name=MSM l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4160 1030 0 1 {name=l304 lab=st}
+C {lab_pin.sym} 4120 1060 0 0 {name=l305 lab=cd}
+C {lab_pin.sym} 4160 1090 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 4160 1060 0 1 {name=l307 lab=vss}
+T {2x, holds st low while the pair splits less than 1:7} 4200 1010 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 900 0 0 {name=MSP l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4160 870 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 4120 900 0 0 {name=l309 lab=vbp}
+C {lab_pin.sym} 4160 930 0 1 {name=l310 lab=st}
+C {lab_pin.sym} 4160 900 0 1 {name=l311 lab=vdd}
+T {unit source, an eighth of the pair tail} 4200 850 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 480 0 0 {name=MSU1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 450 0 1 {name=l312 lab=gp}
+C {lab_pin.sym} 2360 480 0 0 {name=l313 lab=st}
+C {lab_pin.sym} 2400 510 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 2400 480 0 1 {name=l315 lab=vss}
+T {start-up: pulls gp down while the outputs sit low} 2440 430 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 480 0 0 {name=MSU2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3080 450 0 1 {name=l316 lab=gn}
+C {lab_pin.sym} 3040 480 0 0 {name=l317 lab=st}
+C {lab_pin.sym} 3080 510 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 3080 480 0 1 {name=l319 lab=vss}
+T {start-up} 3120 430 0 0 0.16 0.16 {}
+T {start-up: sets st when the output common mode sits low} 3800 780 0 0 0.3 0.3 {}
 T {first stage: recycling folded cascode} 300 -150 0 0 0.3 0.3 {}
 T {second stage: common source, miller compensated} 2380 -150 0 0 0.3 0.3 {}
 T {common-mode feedback: switched-capacitor sense, steers the tail reference} 0 780 0 0 0.3 0.3 {}
