@@ -16,6 +16,8 @@ xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}
 * the output-stage gates start near a threshold, or the operating point at ff_cold fails
 .nodeset v(xo1f.gp)=0.4 v(xo1f.gn)=0.4 v(xo1s.gp)=0.4 v(xo1s.gn)=0.4
+* and with the start-up line low, or the operating point at ss_cold fails
+.nodeset v(xo1f.st)=0 v(xo1s.st)=0
 
 * fast mode
 xrmfp rp vgfp 0 rppd w=1u l=115.8u b=0 m=1

@@ -58,12 +58,12 @@ xm clk 0 hi hi 0 hi 0 0 hi 0 0 0 0 hi hi hi hi 0 hi hold 0 0 mcmp ph1 ph2 rp rn 
 * pull switches
 vfp fp 0 pwl(0 {vdd} {tup} {vdd} {tup+50p} 0 {tup+10n} 0 {tup+10.05n} {vdd})
 vfn fn 0 pwl(0 0 {tdown} 0 {tdown+50p} {vdd} {tdown+10n} {vdd} {tdown+10.05n} 0)
-xfp1p o1p fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
-xfp1n o1n fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
-xfp2p o2p fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
-xfp2n o2n fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
-xfpmp xm.outp fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
-xfpmn xm.outn fp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1
+xfp1p o1p fp vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 m=1
+xfp1n o1n fp vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 m=1
+xfp2p o2p fp vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 m=1
+xfp2n o2n fp vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 m=1
+xfpmp xm.outp fp vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 m=1
+xfpmn xm.outn fp vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 m=1
 xfn1p o1p fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 xfn1n o1n fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 xfn2p o2p fn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
@@ -133,9 +133,13 @@ while k < 3
   let k = k + 1
 end
 
+echo "reset_cm_mv = $&worst_cm"
+echo "reset_diff_mv = $&worst_diff"
+echo "release_cm_mv = $&worst_rel"
+
 * the pulls reach the rails
-meas tran up1 find v(o1p) at=220n
-meas tran down1 find v(o1p) at=407.5n
+meas tran up1 find v(o1p) at=232n
+meas tran down1 find v(o1p) at=420n
 if up1 < 0.9
   echo "error: the pull to vdd did not reach the first integrator's output"
   quit 1
@@ -149,10 +153,6 @@ if rsth < 0.9
   echo "error: the master's array reset is not on through the hold"
   quit 1
 end
-
-echo "reset_cm_mv = $&worst_cm"
-echo "reset_diff_mv = $&worst_diff"
-echo "release_cm_mv = $&worst_rel"
 if abs(worst_cm) > 100
   echo "error: an ota output common mode sat more than 100 mV from vcm in the hold"
   quit 1
