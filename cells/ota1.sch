@@ -41,6 +41,12 @@ N 360 1250 360 1350 {lab=cy}
 N 700 930 700 1030 {lab=vpr}
 N 2060 930 2060 1030 {lab=outp}
 N 3080 930 3080 1030 {lab=outn}
+N 4160 930 4160 1030 {lab=st}
+N 3780 1060 3780 1000 {lab=cd}
+N 3780 1000 3820 1000 {lab=cd}
+N 3820 1000 3820 1030 {lab=cd}
+N 3820 1000 4120 1000 {lab=cd}
+N 4120 1000 4120 1060 {lab=cd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB2 l=0.5u w=16u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bt}
@@ -335,20 +341,17 @@ C {lab_pin.sym} 1800 1870 0 1 {name=l187 lab=outn}
 C {lab_pin.sym} 1800 1930 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1060 0 0 {name=MSD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1030 0 1 {name=l300 lab=cd}
-C {lab_pin.sym} 3780 1060 0 0 {name=l301 lab=cd}
 C {lab_pin.sym} 3820 1090 0 1 {name=l302 lab=vss}
 C {lab_pin.sym} 3820 1060 0 1 {name=l303 lab=vss}
 T {diode for the reference-side current} 3860 1010 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4140 1060 0 0 {name=MSM l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4160 1030 0 1 {name=l304 lab=st}
-C {lab_pin.sym} 4120 1060 0 0 {name=l305 lab=cd}
 C {lab_pin.sym} 4160 1090 0 1 {name=l306 lab=vss}
 C {lab_pin.sym} 4160 1060 0 1 {name=l307 lab=vss}
 T {2x, holds st low while the pair splits less than 1:7} 4200 1010 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4140 900 0 0 {name=MSP l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4160 870 0 1 {name=l308 lab=vdd}
 C {lab_pin.sym} 4120 900 0 0 {name=l309 lab=vbp}
-C {lab_pin.sym} 4160 930 0 1 {name=l310 lab=st}
 C {lab_pin.sym} 4160 900 0 1 {name=l311 lab=vdd}
 T {unit source, an eighth of the pair tail} 4200 850 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 480 0 0 {name=MSU1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
