@@ -427,19 +427,20 @@ Two-stage cell latched by the array reset
    pull to vdd. ota2 recovered. Node voltages of ota1 from the same deck run in ngspice
    outside signoff showed the cause: the inputs at 9 mV, the tail at 0.48 V and the recycling
    diodes at 0.43 V, so the recycling halves of the input pair had 47 mV across them and the
-   1:2 mirrors starved. Each fold then took the current of its other half with nothing to sink
-   it, gp sat at 1.09 V and the output NMOS held the outputs at vss, while the error pair, at
-   full current on the low sense node, drove the tail harder and only added to it. The second
-   common-mode path is not a small-signal loop (near vcm the input pair's path is negative
-   feedback) but a second operating point that the supply ramp reaches from 0 V. The start-up
-   on gp removes it. On the same bench the new cells hold every output common mode within
+   1:2 mirrors starved. Each fold then took the current of its own input half with nothing to
+   sink it, gp sat at 1.09 V and the output NMOS held the outputs at vss, while the error pair, at
+   full current on the low sense node, drove the tail harder and only added to it. The latch
+   is a second operating point with the recycling halves out of saturation, which the supply
+   ramp reaches from 0 V, rather than an unstable small-signal loop. The start-up on gp
+   removes it. On the same bench the new cells hold every output common mode within
    43 mV of vcm at every corner, and within 10 mV after each pull.
 
 Operating points at ss_cold with the start-up
    With the start-up added, the operating point of master_ac and those of ota1_ac at 0.15 and
    0 V differential did not converge at ss_cold. A nodeset holds st at 0 V in the three AC
-   benches, and master_ac converged at ss_cold with it (75.0 deg in slow mode, in ngspice outside
-   signoff on the deck that signoff wrote).
+   benches. With it master_ac converged at ss_cold, but ota1_ac then failed at 0.43 V
+   differential, and a nodeset of ota1's sense node at vcm was needed as well. Both benches
+   now run at every corner.
 
 Pull-up too weak in reset_hold
    The first pull-up switches (40u/0.13u PMOS) took the first integrator's output only to
