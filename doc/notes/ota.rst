@@ -421,10 +421,11 @@ Two-stage cell latched by the array reset
    tuned error read +1,400 %. None of the AC benches or startup holds the arrays in reset, so
    none saw it.
 
-   reset_hold, run at tt on that cell (``signoff sim``, with the bench's first pull check,
-   which read the pull-up before it began), held the outputs of ota1 and of the master at 6 mV
-   through all 40 cycles (common-mode error -394 and -396 mV), and neither recovered from the
-   pull to vdd. ota2 recovered. Node voltages of ota1 from the same deck run in ngspice
+   reset_hold at tt on that cell (``signoff sim`` on the benches of 27e8bf8 with the netlists
+   of branch ota) held the outputs of ota1 and of the master at 6 mV through all 40 cycles
+   (reset_cm_mv -396.0), and neither recovered from the pull to vdd, which took int1's output
+   only to 0.89 V against the latched output stage. After release the master's common mode was
+   still 235 mV low, and the bench failed. ota2 recovered. Node voltages of ota1 from the same deck run in ngspice
    outside signoff showed the cause: the inputs at 9 mV, the tail at 0.48 V and the recycling
    diodes at 0.43 V, so the recycling halves of the input pair had 47 mV across them and the
    1:2 mirrors starved. Each fold then took the current of its own input half with nothing to
