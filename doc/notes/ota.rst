@@ -421,20 +421,20 @@ Two-stage cell latched by the array reset
    tuned error read +1,400 %. None of the AC benches or startup holds the arrays in reset, so
    none saw it.
 
-   reset_hold at tt on that cell (``signoff sim`` on the benches of 27e8bf8 with the netlists
-   of branch ota) held the outputs of ota1 and of the master at 6 mV through all 40 cycles
+   reset_hold at tt on that cell (``signoff sim`` on the benches of 27e8bf8 with the netlists of
+   branch ota) held the outputs of ota1 and of the master at 6 mV through all 40 cycles
    (reset_cm_mv -396.0), and neither recovered from the pull to vdd, which took int1's output
    only to 0.89 V against the latched output stage. After release the master's common mode was
-   still 235 mV low, and the bench failed. ota2 recovered. Node voltages of ota1 from the same deck run in ngspice
-   outside signoff showed the cause: the inputs at 9 mV, the tail at 0.48 V and the recycling
-   diodes at 0.43 V, so the recycling halves of the input pair had 47 mV across them and the
-   1:2 mirrors starved. Each fold then took the current of its own input half with nothing to
-   sink it, gp sat at 1.09 V and the output NMOS held the outputs at vss, while the error pair, at
-   full current on the low sense node, drove the tail harder and only added to it. The latch
-   is a second operating point with the recycling halves out of saturation, which the supply
-   ramp reaches from 0 V, rather than an unstable small-signal loop. The start-up on gp
-   removes it. On the same bench the new cells hold every output common mode within
-   43 mV of vcm at every corner, and within 10 mV after each pull.
+   still 235 mV low, and the bench failed. ota2 recovered. Node voltages of ota1 from the same
+   deck run in ngspice outside signoff showed the cause: the inputs at 9 mV, the tail at 0.48 V
+   and the recycling diodes at 0.43 V, so the recycling halves of the input pair had 47 mV
+   across them and the 1:2 mirrors starved. Each fold then took the current of its own input
+   half with nothing to sink it, gp sat at 1.09 V and the output NMOS held the outputs at vss,
+   while the error pair, at full current on the low sense node, drove the tail harder and only
+   added to it. The latch is a second operating point with the recycling halves out of
+   saturation, which the supply ramp reaches from 0 V, rather than an unstable small-signal
+   loop. The start-up on gp removes it. On the same bench the new cells hold every output common
+   mode within 43 mV of vcm at every corner, and within 10 mV after each pull.
 
 Operating points at ss_cold with the start-up
    With the start-up added, the operating point of master_ac and those of ota1_ac at 0.15 and
