@@ -95,11 +95,17 @@ constant-gm current falls to 0.65 of that at ss_cold.
 
 The first stages keep the sizes of the single-stage cells, including the 140 um input quarters
 and 20u/0.6u mirrors of ota1 that gave 0.82 mV sigma offset. The offset was not run again on
-the two-stage cells. ota1 serves the first integrator and the master. Its Miller capacitor is
-set by the master loop in slow mode, whose feedback factor is near 0.85, and the master has
-no cell of its own. The phase margin there depends on the nulling resistor in both directions
-(at tt, 2 um gave 56 deg and 3 um 48 deg in slow mode with 2.4 pF), because the zero moves the
-crossover along a flat part of the loop gain.
+the two-stage cells. ota1's Miller capacitor was set by the master loop in slow mode, whose
+feedback factor is near 0.85, while the two-stage cell served both. The phase margin there
+depends on the nulling resistor in both directions (at tt, 2 um gave 56 deg and 3 um 48 deg in
+slow mode with 2.4 pF), because the zero moves the crossover along a flat part of the loop gain.
+
+The master has its own cell, ota_master, which is the single-stage recycling folded cascode that
+served both integrators before, with its 1.94 pF of output compensation a side. The master
+resets its array every trial, and the two-stage cell did not settle inside that cycle (design
+failures below). The single-stage cell settles there, and the master's trim was measured on it,
+so the master keeps it while int1 and int2 take the two-stage cells. master_ac and startup run
+ota_master.
 
 In an operating point at tt with the inputs at vcm, ota1 draws 0.95 mW, ota2 0.30 mW and
 bias_gen 0.049 mW (ngspice outside signoff on the netlists of commit f82ac20).
@@ -447,3 +453,16 @@ Pull-up too weak in reset_hold
    The first pull-up switches (40u/0.13u PMOS) took the first integrator's output only to
    0.80 V at tt, because the output stage sinks hard while the CMFB sees a high output. They
    are 160 um wide now, and the output reaches 0.91 to 1.16 V over the corners.
+
+Two-stage cell in the master
+   With the two-stage ota1 in the master as well, rc_tune at tt (``signoff sim`` at commit
+   ecd60c5, beside seven other runs) found code 4 and 5 in fast mode where the single-stage cell
+   had found 6. The master's output at the strobe read 247, 307, 367 and 411 mV over the four
+   trials (codes 8, 4, 6 and 5), against 248, 288, 267 and 257 mV for codes 8, 4, 6 and 7 in the
+   CI run of a2551de, so it grew from trial to trial instead of falling with the code. Through
+   each reset cycle the output rang between about -150 and +100 mV and had not settled when the
+   next window opened. The reset switch puts the cell in unity feedback through its own
+   resistance, where the Miller cell's margin is lower than in the integrator. At ss_hot the
+   readings matched the single-stage cell within 4 mV, and at ss_cold they were erratic. The
+   master now keeps the single-stage cell as ota_master.
+
