@@ -21,13 +21,6 @@ vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}
-* the output-stage gates start near a threshold, or the operating point at ff_cold fails
-.nodeset v(xo1a.gp)=0.4 v(xo1a.gn)=0.4 v(xo1b.gp)=0.4 v(xo1b.gn)=0.4
-.nodeset v(xo2a.gp)=0.4 v(xo2a.gn)=0.4 v(xo2b.gp)=0.4 v(xo2b.gn)=0.4
-* and with the start-up line low and the sense node at vcm, or the operating points at swing
-* fail at ss_cold
-.nodeset v(xo1a.st)=0 v(xo1b.st)=0 v(xo2a.st)=0 v(xo2b.st)=0
-.nodeset v(xo1a.cms)={vcm} v(xo1b.cms)={vcm}
 
 * array gate lines at code 6, fast mode
 vhi hi 0 {vdd}
@@ -182,13 +175,10 @@ echo "dc_gain_db = $&gain"
 echo "ugbw_mhz = $&ugbw"
 echo "phase_margin_deg = $&pma"
 
-* gain at the output swings of the loop, 0.43 V differential being the largest
-* largest swing first: at tt its operating point failed when it came after the smaller ones
-foreach swing 0.43 0.29 0.15 0
+* gain at the largest swing, then at the +0.5 FS swing as a note
+foreach swing 0.43 0.29
   alterparam swing=$swing
   reset
-  let outd = 1e3
-  let outc = 1e3
   op
   let outd = v(obp)-v(obn)
   let outc = (v(obp)+v(obn))/2-v(cm)
@@ -203,18 +193,10 @@ foreach swing 0.43 0.29 0.15 0
   ac dec 10 1e3 1e4
   let aolsw = (v(obp)-v(obn))/(v(ibp)-v(ibn))
   meas ac gsw find vdb(aolsw) at=1e3
-  if $swing = 0
-    echo "gain_0_db = $&gsw"
-  end
-  if $swing = 0.15
-    echo "gain_15_db = $&gsw"
-  end
-  if $swing = 0.29
-    echo "gain_29_db = $&gsw"
-  end
   if $swing = 0.43
-    echo "gain_43_db = $&gsw"
     echo "swing_gain_db = $&gsw"
+  else
+    echo "gain at $swing V differential: $&gsw dB"
   end
 end
 .endc

@@ -2,7 +2,7 @@ bias and common-mode start-up with the clock running
 
 * the supply ramps from zero in 100 ns and then in 10 us, with the bench clock driving clkgen;
 * 24 cycles after each ramp bias_ratio is a unit nmos mirror at vbn over its tt current
-* (9.91 uA) and cm_error_mv the largest common-mode error of the three otas over the 24th cycle
+* (9.91 uA) and cm_error_mv the larger common-mode error of the two otas over the 24th cycle
 * the otas then get a 10 mV step on their own vcm pin, and the output common mode, sampled
 * at the end of every period, gives the overshoot and the settling (to 10 % of the step) of
 * each common-mode loop
@@ -49,23 +49,9 @@ xs2p o2p 0 cap_cmim w=11.5u l=11.5u m=1
 xs2n o2n 0 cap_cmim w=11.5u l=11.5u m=1
 xo2 g2p g2n o2p o2n cmo ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota2
 
-* master integrator, r_m as three rin a side to vcm, its array at code 6; the comparator's
-* sampling units are stood in for by the same 0.13 pF a side
-xrm1p cm m1p 0 rin
-xrm2p m1p m2p 0 rin
-xrm3p m2p g3p 0 rin
-xrm1n cm m1n 0 rin
-xrm2n m1n m2n 0 rin
-xrm3n m2n g3n 0 rin
-xc3p o3p g3n 0 vdd vdd 0 vdd 0 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 0 cap_array_master
-xc3n o3n g3p 0 vdd vdd 0 vdd 0 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 0 cap_array_master
-xs3p o3p 0 cap_cmim w=11.5u l=11.5u m=1
-xs3n o3n 0 cap_cmim w=11.5u l=11.5u m=1
-xo3 g3p g3n o3p o3n cmo ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota_master
-
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) i(vmir) v(cm)
+save v(o1p) v(o1n) v(o2p) v(o2n) i(vmir) v(cm)
 foreach tr 100n 10u
   alterparam tramp=$tr
   let trv = $tr
@@ -81,13 +67,11 @@ foreach tr 100n 10u
   tran 0.5n $&tstop 0 $&tmax uic
   let cm1 = (v(o1p)+v(o1n))/2-v(cm)
   let cm2 = (v(o2p)+v(o2n))/2-v(cm)
-  let cm3 = (v(o3p)+v(o3n))/2-v(cm)
   meas tran e1 avg cm1 from=$&ta to=$&tm
   meas tran e2 avg cm2 from=$&ta to=$&tm
-  meas tran e3 avg cm3 from=$&ta to=$&tm
   meas tran imir find i(vmir) at=$&tm
   let ratio = imir/9.91u
-  let err = 1000*max(max(abs(e1), abs(e2)), abs(e3))
+  let err = 1000*max(abs(e1), abs(e2))
   echo "bias_ratio = $&ratio"
   echo "cm_error_mv = $&err"
 

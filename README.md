@@ -11,7 +11,7 @@ The clock and the references (vrefp 0.8 V, vrefn 0 V, vcm 0.4 V) come from the u
  DAC --------+  ota1, cap_array                 +- summer: c0 u + c1 x1 + c2 x2 - c v[n-1] -> 7 comparators -> SR
    ^                                            |  (capacitive direct path)          ladder taps ^          |
    +---------------- retimed code d6..d0 (falling edge) <-----------------------------------------------------+
- master: R_m = 3 R1, ota_master, cap_array_master, comparator against (vrefp - vrefn)/3
+ master: R_m = 3 R1, ota1, cap_array_master, comparator against (vrefp - vrefn)/3
          -> tune_sar (SystemVerilog, 4-bit search) -> code[3:0] -> code_decoder -> every cap_array
 ```
 
@@ -24,12 +24,6 @@ that ends on 0 is confirmed by one more trial at code 0. A result of 15, or a 0 
 not confirm, is retried up to four times, after which `done` rises with `range` set. `mode`
 multiplies every integration capacitor by four for the slow mode, so each mode keeps its own RC
 product with the same resistors.
-
-ota1 and ota2 are two-stage amplifiers (a recycling folded cascode, then a common-source stage
-with Miller compensation), so their gain does not rest on the load. The master keeps the
-single-stage folded cascode as ota_master, because its array is reset every trial and the
-two-stage cell does not settle in that cycle. The DAC units, R1, R2 and R_m are drawn in series
-rppd pieces, so the simulated loop carries their distributed delay.
 
 ## Results
 
