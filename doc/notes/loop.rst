@@ -28,8 +28,12 @@ Resistors in pieces
 
 The kit's rppd model lumps the body capacitance of an instance at its two ends, so a single
 instance between two stiff nodes (a reference and a virtual ground) shows almost none of its
-distributed delay, which is about RC/6 for the current into the far end. Every long resistor is
-therefore drawn as series rppd pieces, each its own instance. A ladder of N pieces gives
+distributed delay, which is about RC/6 for the current into the far end. The long resistors were
+therefore drawn as series rppd pieces, each its own instance (commit d1d9c5d). They are not in
+the cells of this landing: with R_m in pieces, the master's output at the strobe read about
+3.6 mV (1.4 %) lower at ss_cold (rc_tune sample 1, ``signoff sim`` at commit a0d1800), which
+moved the search's code, and the trim was not measured again on them (design failures below).
+The loop delay figures below come from the cells in pieces. A ladder of N pieces gives
 (1 - 1/N^2) of the distributed delay, 94 % at four pieces and 98 % at eight. Four pieces miss
 about 0.04 ns of a DAC unit's 0.67 ns (0.003 T in fast mode), so the fourteen DAC resistors get
 four. R2's delay is a quarter period in fast mode, and four pieces would miss 0.19 ns of it
@@ -214,3 +218,14 @@ Timestep too small at ff_cold
    in slow mode at 50 % (the calibration is made in fast mode), and stopped again with
    "timestep too small" 1.4 ns after the last edge of that run, inside the comb's window.
    ff_cold has no figures yet.
+
+Pieces not taken
+   The pieces moved the master's reading at the strobe by about -3.6 mV at ss_cold (260.0 mV
+   against 263.6 mV on the code-2 trial of sample 1, against a threshold of about 263.4 mV), so
+   the search ended one code lower there and at tt sample 1. The body capacitance of R_m's
+   pieces stores charge that the window's switching does not return the same way as the two
+   lumped ends did. The trim tap in master_rc was set for the lumped R_m, and it must be measured
+   again with the pieces before they go into the cells. The same rc_tune runs had the two-stage
+   ota1 in the slave, whose tuned errors are not usable (OTA notes), so the pieces' effect on the
+   rows was not measured.
+
