@@ -222,9 +222,9 @@ Timestep too small at ff_cold
 Pieces not taken
    The pieces moved the master's reading at the strobe by about -3.6 mV at ss_cold (260.0 mV
    against 263.6 mV on the code-2 trial of sample 1, against a threshold of about 263.4 mV), so
-   the search ended one code lower there and at tt sample 1. The body capacitance of R_m's
-   pieces stores charge that the window's switching does not return the same way as the two
-   lumped ends did. The trim tap in master_rc was set for the lumped R_m, and it must be measured
+   the search ended one code lower there and at tt sample 1. The likely cause, not traced, is
+   the body capacitance of R_m's pieces, whose charge the window's switching does not return as
+   it does for the two lumped ends. The trim tap in master_rc was set for the lumped R_m, and it must be measured
    again with the pieces before they go into the cells. The same rc_tune runs had the two-stage
    ota1 in the slave, whose tuned errors are not usable (OTA notes), so the pieces' effect on the
    rows was not measured.

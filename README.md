@@ -100,7 +100,7 @@ Block figures outside the rows, on the schematic:
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
 | `rc_tune_loaded` (rc_tune with the slave loaded like int1) | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
 | `ota1_ac`, `ota2_ac`, `master_ac` at the crossed corners | four crossings | the figures of `doc/notes/corners.rst` | `make crossings` |
-| `dac_mismatch` | tt | 5.6975 uA a unit, DAC delay 1.17 ns with the units in four pieces (0.57 ns as single instances) | `signoff sim` |
+| `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns; 1.17 ns with the units in four pieces (commit d1d9c5d, not in these cells) | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
 | `dc_slow_duty45` | tt | code 6, done at 2,501 ns, mean error 0.00 % FS, 1,538 CPU-s | the deck that `signoff sim` wrote at commit 874f48f, run to its end in ngspice after its `signoff sim` run timed out at low priority beside the sign-off run |
