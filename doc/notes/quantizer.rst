@@ -165,13 +165,11 @@ after the strobe, 1.6 ns (ff_cold) to 2.7 ns (ss_cold) after the rising edge, an
 closed 1.4 ns and 2.4 ns before that, so it acts as a falling-edge flop. The switch resistance at
 ss_cold is 264 Ohm (PMOS) and 186 Ohm (NMOS).
 
-Each 70 kOhm resistor is drawn as four series rppd pieces (loop design notes), because the kit's
-rppd model puts the body capacitance at the two ends of an instance, and one instance between a
-reference and a virtual ground shows none of its distributed delay. ``dac_mismatch`` gives the
-50 % point of the current into ``outp`` at 1.17 ns after the falling clock edge at tt with the
-pieces, against 0.57 ns for the single instance (``signoff sim signoff/scribetune.toml
-dac_mismatch --corner tt`` on both). The table below is from a separate deck on the single
-instance and shows the switching part alone.
+The current into ``outp`` reaches its 50 % point 0.57 ns after the falling clock edge at tt and
+0.88 ns at ss_cold (table below, from a separate deck; ``dac_mismatch`` prints 0.57 ns at tt).
+The kit's rppd model puts the body capacitance at the two ends of the resistor, so this delay
+leaves out the distributed delay of the unit. With the unit drawn as four series pieces (commit
+d1d9c5d, not in these cells) ``dac_mismatch`` gave 1.17 ns at tt (``signoff sim``).
 
 =============  =========  =========  =========
 Edge (ps)      tt         ss_cold    ff_cold
