@@ -81,9 +81,10 @@ after the 100 ns ramp (cm_error_mv 8.5 mV at ss_cold in the run above, against 1
 cycles). It was cut for CI time: eight periods at trtol 1 in each of the 14 DC runs and in each
 of rc_tune's 16 searches, about 50 CPU-minutes of a CI run. Done now rises 40 cycles after the
 release (44 with the code-0 trial), the DC decks are 194 periods long and the sine 584.
-With the 24-cycle wait at commit 93f2b20, ``signoff sim`` of rc_tune gave the same codes and
-tuned errors as the CI run of a2551de at ss_cold (+4.138 % fast and +2.273 % slow in sample 1,
-+0.506 % and -2.215 % in sample 2) and at ss_hot sample 1 (+2.697 % and +0.519 %), and dc_fast
+With the 24-cycle wait at commit 93f2b20, ``signoff sim`` of rc_tune gave the tuned errors of
+the CI run of a2551de at ss_cold sample 1 (+4.138 % fast and +2.273 % slow), and code 1 in both
+modes at ss_cold sample 2 (+0.506 % and -2.215 %) and ss_hot sample 1 (+2.697 % and +0.519 %),
+as that run found there. dc_fast
 at ss_cold found code 1, done at 526.12 ns, with a mean error of 0.00 % FS. The other corners and
 samples were first run with it in the CI run of this change.
 
