@@ -233,22 +233,31 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
        a DAC unit, 3.0 ns for R2 at tt), and one coefficient set served both modes, so fast mode
        at 55 % duty was left with about 0.48 FS of stable amplitude.
      - high
-     - Partly done. ``make loop`` now designs each mode over its own delay range with int1's
-       loss of k1 and R2's delay in the time-stepped loop, and prints the stable amplitude at both
-       ends for the summer's present weights and for each mode's own design. The resistors are
-       still single instances, the summer has no mode-set weights, and no bench measures the loop
-       delay yet, so the ranges are estimates. Open.
-     - ``make loop`` (loop notes)
+     - Partly done. ``make loop`` designs each mode over its own delay range with int1's loss of
+       k1 and R2's delay in the time-stepped loop, and prints the stable amplitude at both ends
+       for the summer's present weights and for each mode's own design. ``loop_delay`` (no row)
+       measures the delay from the sampling edge to the DAC current in int1's virtual grounds,
+       which ota1 holds. On the resistors drawn in pieces it gave 0.547 to 0.684 T in fast mode
+       and 0.456 to 0.583 T in slow mode over 45 to 55 % duty, and R2's delay 2.8 to 3.6 ns, at
+       tt, ss_hot and ss_cold. The pieces moved the master's reading and are not in the cells
+       until the trim is measured on them, ff_cold stops in ``loop_delay``, and the summer has
+       no mode-set weights. Open.
+     - ``loop_delay`` with ``signoff sim`` at commit ed1b1ca; ``make loop`` with those ranges:
+       the present weights keep 0.83 to 0.85 FS in fast mode and 0.79 to 0.80 FS in slow mode
+       (loop notes)
    * - C3
      - ota1's gain rested on its load: 47.7 dB at ss_hot with the summer's load, 33 dB at 0.43 V
        differential, and no resizing of the single stage reached 50 dB.
      - high
      - Open. A two-stage cell (folded cascode and a common-source stage with Miller
-       compensation) gave 74.4 to 82.7 dB over the corners in ota1_ac, but its common-mode loop
-       latched with the outputs near vss while the arrays were in reset, so it was not taken
-       (OTA notes, design failures). The single-stage cell stays, and ota1_dc_gain stays pending.
-     - ``ota1_ac`` at every corner in the sign-off run (47.7 dB at ss_hot); the two-stage cell's
-       ``signoff sim`` runs and rc_tune's slave at tt, recorded in the OTA notes
+       compensation) gave 74.4 to 82.7 dB over the corners in ota1_ac. Its latch in reset was
+       traced to a second operating point and removed by a start-up, but the cell then rang
+       through the master's reset cycle and oscillated in rc_tune's slave during the hold at
+       ss_cold, so it was not taken (OTA notes, design failures). The single-stage cell stays,
+       and ota1_dc_gain stays pending.
+     - ``ota1_ac`` at every corner in the sign-off run; ``reset_hold`` and the AC benches with
+       ``signoff sim`` on the two-stage cell, and rc_tune at tt and ss_cold, recorded in the OTA
+       notes
    * - C4
      - Figures that no bench made: the comparator offset came from a deck outside the project,
        ota2_ac and master_ac figures from earlier runs, and the integrator's loop crossover was
