@@ -117,3 +117,10 @@ fast transistors at 105 C and 1.08 V give 46.0 dB, below the 47.7 dB of ss_hot. 
 keeps 55.2 deg at ff_lo_v, 0.2 deg above the specification's 55 deg, so it has no margin there.
 Every other figure holds. The startup bench was not run at the crossings: a run started by
 ``make crossings`` was stopped before it ended, because the CI run needed the machine.
+
+The two-stage ota1 and ota2 with the start-up (OTA notes, design failures), with the single-stage
+cell in the master, were run at the crossings by ``make crossings`` at commit a0d1800 until it was
+stopped during quantizer_dc. ota1_ac gave 83.2, 58.7, 82.4 and 73.1 dB at ss_hi_v, ff_lo_v,
+ff_rc_wcs and ss_rc_bcs (57.8 dB at 0.43 V differential at ff_lo_v), 251 to 278 MHz and at least
+83.3 deg, ota2_ac at least 69.6 deg, and master_ac 61.9, 55.2, 62.2 and 57.1 deg. Those cells are
+not in the landed circuit, so the crossings of the landed OTA are still the table above.
