@@ -4,7 +4,7 @@
 vinp inp_s 0 {vcm+0.2}
 vinn inn_s 0 {vcm-0.2}
 
-* release at 2.25 cycles, done about 42 cycles later (46 with a code-0 trial), 16 cycles for the
+* release at 2.25 cycles, done about 50 cycles later (54 with a code-0 trial), 16 cycles for the
 * loop to settle, 128 codes and margin
-.param stop={194*period}
+.param stop={202*period}
 .tran {period/100} {stop} 0 {period/50}

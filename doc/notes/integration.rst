@@ -76,17 +76,20 @@ ss_cold, where the 32-cycle wait had found 2. rc_tune at every corner with both 
 same codes with 16 and with 32 cycles. The wait stays at 32 cycles in this circuit, because at 16
 the common mode is still settling at ss_cold, and the saving is 16 periods of a 208-period DC deck.
 
-The wait is now 24 cycles, the point at which the startup rows judge the bias and the common mode
-after the 100 ns ramp (cm_error_mv 8.5 mV at ss_cold in the run above, against 10.6 mV after 16
-cycles). It was cut for CI time: eight periods at trtol 1 in each of the 14 DC runs and in each
-of rc_tune's 16 searches, about 50 CPU-minutes of a CI run. Done now rises 40 cycles after the
-release (44 with the code-0 trial), the DC decks are 194 periods long and the sine 584.
-With the 24-cycle wait at commit 93f2b20, ``signoff sim`` of rc_tune gave the tuned errors of
-the CI run of a2551de at ss_cold sample 1 (+4.138 % fast and +2.273 % slow), and code 1 in both
-modes at ss_cold sample 2 (+0.506 % and -2.215 %) and ss_hot sample 1 (+2.697 % and +0.519 %),
-as that run found there. dc_fast
-at ss_cold found code 1, done at 526.12 ns, with a mean error of 0.00 % FS. The other corners and
-samples were first run with it in the CI run of this change.
+A wait of 24 cycles, the point at which the startup rows judge the bias and the common mode after
+the 100 ns ramp, was tried for CI time (commit 93f2b20): eight periods at trtol 1 in each of the 14
+DC runs and each of rc_tune's 16 searches, about 50 CPU-minutes of a CI run, with the DC decks at
+194 periods. ``signoff sim`` of rc_tune with it gave the tuned errors of the CI run of a2551de at
+ss_cold sample 1 (+4.138 % fast and +2.273 % slow), and code 1 in both modes at ss_cold sample 2
+and ss_hot sample 1, as that run found there. In the clean-clone CI run of commit 6ce5254 every
+rc_tune figure equalled that run's, and the DC decks found the same codes with means within
+0.67 % FS, but dc_slow at ff_cold stopped with "timestep too small" at 2.901 us, 1.4 ns after a
+rising edge and 16 periods after done, in the loop at trtol 7. The 32-cycle decks had run through
+at ff_cold. The shorter wait only moved the loop's start by eight periods, so the stop most likely
+belongs to the raised trtol on a different trajectory, not to the wait. It falls between the
+comb's first two points (1.25 and 1.5 ns after the edge), where the comparators switch early at
+ff_cold (their SR latches change 1.6 ns after the edge, quantizer notes). The wait went back to
+32 cycles, on which every DC deck has run through in CI.
 
 The DC benches read their codes from done + 16 rather than done + 32. On the two 16-cycle records
 above, the mean error read the same within one code in 128 (0.0000 or 0.2232 % FS) for every start
