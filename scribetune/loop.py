@@ -190,8 +190,8 @@ def report(mode, label, weights, design_delay, ends, plant, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    # loop_delay's centroids over 45 to 55 % duty, from signoff sim at tt, ss_hot and ss_cold;
-    # ff_cold did not finish, and R2's delay is the tt figure
+    # loop_delay's centroids over 45 to 55 % duty on the resistors in pieces (commit ed1b1ca),
+    # from signoff sim at tt, ss_hot and ss_cold; ff_cold did not finish, and R2's delay is tt's
     parser.add_argument("--fast-range", type=float, nargs=2, default=(0.547, 0.684), metavar=("LOW", "HIGH"),
                         help="fast-mode DAC delay range in periods")
     parser.add_argument("--slow-range", type=float, nargs=2, default=(0.456, 0.583), metavar=("LOW", "HIGH"),
