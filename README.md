@@ -146,7 +146,16 @@ clean-clone CI run of commit a2551de, one job a core, took these wall times:
 In dc_fast at tt the run took 60,573 Newton iterations and 754 s up to done (626 ns, 50.1
 periods, about 15 s a clock period at trtol 1 on this machine), and the 158 periods after done at
 trtol 7 took the other 1,321 s of its 2,075 s (about 8.4 s a period). The whole `.ci/run` of commit a2551de on a clean clone took 125 minutes on this 8-core machine and 848 CPU-minutes (user and system time from `/usr/bin/time -v`), against 77 minutes and 494 CPU-minutes for commit 492f113 on the last landing's machine. That is over CI's 120 minutes, so the loaded slave then left the row bench and the DC records were cut to 202 periods, about 10 minutes less by estimate; that change was not timed in a full CI run. Both figures are far above the 200 CPU-minutes aimed at, so it would not finish on
-a 2-core machine (`sim_cost` in the pending list).
+a 2-core machine (`sim_cost` in the pending list). That circuit landed, and CI passed it in 5,931 s.
+
+The clean-clone `.ci/run` of commit 6ce5254, on the same circuit but for a settle wait of 24 cycles in
+`tune_sar` and DC decks of 194 periods, took 1:48:36 on this machine and 719 CPU-minutes (user
+43,064 s and system 101 s, `/usr/bin/time -v`). rc_tune took about 23 minutes a run, startup 14,
+dc_fast about 32 and dc_slow about 35. It ended SIGNOFF FAIL, because dc_slow at ff_cold stopped
+with "timestep too small" in the loop at trtol 7, so the wait went back to 32 cycles and the decks
+to 202 periods, the circuit and benches of the landing before (`doc/notes/integration.rst`, start-up
+stop and shorter records). No clean-clone run of the present commit was made; its rows, cells and
+benches are those of commit 9b2d1fe but for the benches without a row (`loop_delay`, `reset_hold`).
 
 ## Use
 
