@@ -108,12 +108,16 @@ pseudo-resistors alone let it rise by 180 mV.
 The startup bench drives clkgen from a 50 Ohm bench clock with 50 ps edges, and the
 integrators carry rin, rin2 and the arrays at code 6 in fast mode. On the 10 us ramp the clock
 starts 1 us before the supply settles, because clkgen running through the whole ramp cost over
-20 CPU-minutes a corner. The bench then steps the vcm pin of both OTAs by 10 mV and samples
-their output common mode at the end of every period for 40 periods. Overshoot is taken
-against the mean of the last six samples, and settling is the time after which every sample
-stays within 10 % of the step.
+20 CPU-minutes a corner. The ``cm_step`` bench, on the same circuit after the 100 ns ramp,
+steps the vcm pin of both OTAs by 10 mV and samples their output common mode at the end of every
+period for 40 periods. Overshoot is taken against the mean of the last six samples, and settling
+is the time after which every sample stays within 10 % of the step. Until commit fb6b428 the
+startup bench ran that step itself after each ramp; it moved to ``cm_step``, which no row reads
+and ``signoff sim`` runs, because it was about a third of startup's CPU (``signoff sim`` at tt:
+bias_ratio and cm_error_mv equal to six digits without it). ``cm_step`` at tt gave 18.5 %,
+22.0 %, 87.5 ns and 25 ns on the circuit of this landing (``signoff sim``).
 
-.. list-table:: Common-mode step of 10 mV after the 100 ns ramp, startup bench, nominal
+.. list-table:: Common-mode step of 10 mV after the 100 ns ramp, nominal, from the startup bench before the step moved to cm_step
    :header-rows: 1
 
    * - Figure
