@@ -22,6 +22,8 @@ RELEASE_CYCLES = 2
 STEP = 0.16
 EDGE = 100e-12
 RAMP = 5e-9
+# share of vdd that done reaches before the search deck stops
+DONE_LEVEL = 0.95
 COSIM = ROOT / "build" / "verilator" / "tune_sar.so"
 DAC_UNITS = 7
 GATE_LINES = [f"{kind}{bit}" for kind in ("gf", "tf", "gs", "ts") for bit in (3, 2, 1, 0)] + ["gsf", "tsf"]
@@ -125,6 +127,9 @@ def search_deck(env, netlist, mode, period, cycles):
         ".control",
         "set num_threads=1",
         "save done range b3 b2 b1 b0 cmp m_cmp xm.outp xm.outn",
+        "* the run ends once done is nearly at the rail: the code bits ramp with it from the same",
+        "* edge, so they are settled on their levels at that row",
+        f"stop when v(done) > {DONE_LEVEL * vdd}",
         f"tran {period / 200} {stop} uic",
         f"wrdata search_{mode}.txt v(done) v(range) v(b3) v(b2) v(b1) v(b0) v(cmp) v(m_cmp) "
         "v(xm.outp)-v(xm.outn)",
