@@ -6,15 +6,14 @@
 * time points every 0.25 ns from 1.25 to 4 ns after each rising clock edge, where the strobe
 * chain flips and the comparators latch. Without them a large step at trtol 7 lands inside the
 * strobe edge and the run stops with "timestep too small"; one window at 1.5 to 2.25 ns did not
-* cover ss_cold. The sources drive nothing but their own resistors. They start at 40 periods,
-* before the earliest done (40 cycles after the release at 2.25 periods), so the search runs at
-* trtol 1 with ngspice's own steps, as in the trtol-1 reference decks (integration notes)
-.param comb_start={40*period}
-vcomb1 comb1 0 pulse(0 1 {comb_start+1.25n} 0.25n 0.25n 0.25n {period})
+* cover ss_cold. The sources drive nothing but their own resistors. They run from the start:
+* without them dc_fast at ss_hot, mismatch sample 1, stopped at the first strobe after the supply
+* ramp (15.9 ns) even at trtol 1 (integration notes, CI time)
+vcomb1 comb1 0 pulse(0 1 1.25n 0.25n 0.25n 0.25n {period})
 rcomb1 comb1 0 1k
-vcomb2 comb2 0 pulse(0 1 {comb_start+2.25n} 0.25n 0.25n 0.25n {period})
+vcomb2 comb2 0 pulse(0 1 2.25n 0.25n 0.25n 0.25n {period})
 rcomb2 comb2 0 1k
-vcomb3 comb3 0 pulse(0 1 {comb_start+3.25n} 0.25n 0.25n 0.25n {period})
+vcomb3 comb3 0 pulse(0 1 3.25n 0.25n 0.25n 0.25n {period})
 rcomb3 comb3 0 1k
 
 .control
