@@ -14,7 +14,7 @@ from scribetune.rcerror import rc_error_pct, rc_product  # noqa: E402
 
 MODES = {"fast": 12.5e-9, "slow": 50e-9}
 NOMINAL_CODE = 6
-SETTLE_CYCLES = 24
+SETTLE_CYCLES = 32
 SEARCH_CYCLES = 16
 CONFIRM_CYCLES = 4
 ATTEMPTS = 4

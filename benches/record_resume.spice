@@ -3,17 +3,15 @@
 * because batch mode otherwise runs a resumed transient again from the start
 .include solver.spice
 
-* time points every 0.25 ns from 1.25 to 4 ns after each rising clock edge, where the strobe
-* chain flips and the comparators latch. Without them a large step at trtol 7 lands inside the
-* strobe edge and the run stops with "timestep too small"; one window at 1.5 to 2.25 ns did not
-* cover ss_cold. The sources drive nothing but their own resistors. They run from the start:
-* without them dc_fast at ss_hot, mismatch sample 1, stopped at the first strobe after the supply
-* ramp (15.9 ns) even at trtol 1 (integration notes, CI time)
-vcomb1 comb1 0 pulse(0 1 1.25n 0.25n 0.25n 0.25n {period})
+* time points every 0.25 ns from 1.25 to 4 ns after each clock edge, where the strobe chain
+* flips and the comparators latch. Without them a large step at trtol 7 lands inside the strobe
+* edge and the run stops with "timestep too small"; one window at 1.5 to 2.25 ns did not cover
+* ss_cold. The sources drive nothing but their own resistors.
+vcomb1 comb1 0 pulse(0 1 1.25n 0.25n 0.25n 0.25n {period/2})
 rcomb1 comb1 0 1k
-vcomb2 comb2 0 pulse(0 1 2.25n 0.25n 0.25n 0.25n {period})
+vcomb2 comb2 0 pulse(0 1 2.25n 0.25n 0.25n 0.25n {period/2})
 rcomb2 comb2 0 1k
-vcomb3 comb3 0 pulse(0 1 3.25n 0.25n 0.25n 0.25n {period})
+vcomb3 comb3 0 pulse(0 1 3.25n 0.25n 0.25n 0.25n {period/2})
 rcomb3 comb3 0 1k
 
 .control

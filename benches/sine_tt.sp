@@ -9,9 +9,9 @@ sine_tt: whole modulator on transistors, fast mode, -6 dBFS sine
 vinp inp_s 0 sin({vcm} 0.2 {tone})
 vinn inn_s 0 sin({vcm} -0.2 {tone})
 
-* release at 2.25 cycles, done 40 cycles later (44 with a code-0 trial), 16 cycles for the
+* release at 2.25 cycles, done about 50 cycles later (54 with a code-0 trial), 16 cycles for the
 * loop to settle, 512 codes and margin
-.param stop={584*period}
+.param stop={592*period}
 .tran {period/100} {stop} 0 {period/50}
 
 * power from the supply and the references over the record. The measures run in .control after

@@ -3,7 +3,7 @@ module tune_sar (
     output logic [9:0] out
 );
 
-  localparam int unsigned SettleCycles = 24;
+  localparam int unsigned SettleCycles = 32;
   localparam int unsigned Attempts = 4;
 
   // ngspice's vlnggen reorders named ports, so the pins are packed into one

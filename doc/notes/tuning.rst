@@ -56,32 +56,33 @@ reset and the storage, so the two falling-edge flops cannot race when m_reset fa
 Search
 ------
 
-The search resolves the four bits MSB first, one trial each, and done rises 40 cycles after
+The search resolves the four bits MSB first, one trial each, and done rises 48 cycles after
 rst_n. A result of 15 cannot be told from a master that is still too fast at code 15, so it
 counts as a failed search. A result of 0 is legal when the RC product at code 6 is between
 +25.6 % and +31.7 % of nominal, and ss_hot lies close below that range. The search therefore
 runs one more trial at code 0 and finishes if the comparator still returns 1 there, so done
-rises after 44 cycles. A failed search is repeated from the settling wait, up to four attempts
+rises after 52 cycles. A failed search is repeated from the settling wait, up to four attempts
 in all, and done then rises with range set.
 
 =============================  =====  =====  ==========================
 Search result                  code   range  done, cycles after rst_n
 =============================  =====  =====  ==========================
-1 to 14                        found  0      40
-0, confirmed at code 0         0      0      44
-0, too slow at code 0          0      1      176
-15                             15     1      160
+1 to 14                        found  0      48
+0, confirmed at code 0         0      0      52
+0, too slow at code 0          0      1      208
+15                             15     1      192
 =============================  =====  =====  ==========================
 
 The test case ``tests/cases/tune_sar_ends.sv`` runs these cases against a stand-in for the master
 (``iverilog -g2012`` with ``rtl/tune_sar.sv``, then ``vvp``), and exits non-zero on a failure.
 
-rc_tune's search deck runs one attempt's length (47 cycles after the release) and stops as soon
+rc_tune's search deck runs one attempt's length (55 cycles after the release) and stops as soon
 as done passes 95 % of vdd. The code bits and range ramp with done from the same clock edge, so
 the last row holds them at their levels. The runs that ended at a fixed 55 cycles spent about
-seven cycles after done, about an eighth of each search. With the stop, ``signoff sim`` of
-rc_tune at tt (both samples) gave the figures of the CI run of commit 6ce5254 (simulation cost in
-the README). A search that ends with range set still runs again for all four attempts.
+seven cycles after done, about an eighth of each search. A search that ends with range set still
+runs again for all four attempts. The stop changes nothing before done, and ``signoff sim`` of
+rc_tune at tt (both samples, at the 24-cycle wait of commit 9f413a2) gave exactly the figures of
+the CI run of commit 6ce5254, which had the same wait and no stop (integration notes, CI time).
 
 Comparator
 ----------

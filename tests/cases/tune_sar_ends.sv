@@ -50,12 +50,12 @@ module tune_sar_ends;
   endtask
 
   initial begin
-    run(6.5, 6, 1'b0, 40);
-    run(0.4, 0, 1'b0, 44);
-    run(-0.3, 0, 1'b1, 176);
-    run(15.5, 15, 1'b1, 160);
-    run(14.5, 14, 1'b0, 40);
-    run(1.2, 1, 1'b0, 40);
+    run(6.5, 6, 1'b0, 48);
+    run(0.4, 0, 1'b0, 52);
+    run(-0.3, 0, 1'b1, 208);
+    run(15.5, 15, 1'b1, 192);
+    run(14.5, 14, 1'b0, 48);
+    run(1.2, 1, 1'b0, 48);
     if (errors != 0) $fatal(1, "tune_sar_ends: %0d failed", errors);
     $display("tune_sar_ends: all passed");
     $finish;

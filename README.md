@@ -18,7 +18,7 @@ The clock and the references (vrefp 0.8 V, vrefn 0 V, vcm 0.4 V) come from the u
 Each integration capacitor is a fixed part plus a 4-bit binary-weighted cmim array spanning 0.78 to
 1.33 of nominal. One `code_decoder` at the top level drives the gate lines of all six arrays. After
 reset, a mode change or the fall of `ovr`, `tune_sar` holds both integrators in reset, lets the bias
-and common-mode loops settle for 24 cycles and runs a four-bit search on the master replica, whose
+and common-mode loops settle for 32 cycles and runs a four-bit search on the master replica, whose
 RC product is compared against one clock period. The code it finds sets every array. A search
 that ends on 0 is confirmed by one more trial at code 0. A result of 15, or a 0 that the trial does
 not confirm, is retried up to four times, after which `done` rises with `range` set. `mode`
