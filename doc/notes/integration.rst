@@ -339,6 +339,126 @@ It ran through both decks and saved about 11 % of the iterations. It was not tak
 runs are too few to show that no corner or sample stops in the strobe after the falling edge, and
 a stop fails the CI run.
 
+CI time: the landing that timed out, and the cuts
+--------------------------------------------------
+
+The submission of commit fb6b428 did not land: CI stopped it at its 7,200 s limit during the
+sign-off run. Its rows, cells and row benches were those of commit 9b2d1fe, which CI had passed in
+5,931 s, so the same work takes at least a fifth longer on some of CI's machines than on others.
+The clean-clone run of the nearly equal commit 6ce5254 took 109 minutes and 719 CPU-minutes on
+this machine.
+
+Three cuts were kept. None of them changes a DC or rc_tune trajectory before the point where a
+figure is read:
+
+* ``startup`` ran a 10 mV common-mode step for 40 periods after each ramp, after the point where
+  its rows are read. It now stops 1 ns after the 24th cycle, and the step after the 100 ns ramp is
+  the ``cm_step`` bench, which no row reads (OTA notes). ``signoff sim`` of startup at tt gave
+  bias_ratio 1.0016 and 1.00034 and cm_error_mv 2.00412 and 2.04229, the figures of the CI run of
+  6ce5254 to the digits printed. In direct ngspice runs of the deck that run wrote at tt, beside
+  seven other runs, the 100 ns ramp took 97,297 Newton iterations and 370 s with the step and
+  41,109 and 190 s without it, and the 10 us ramp 215,845 and 605 s against 159,087 and 475 s.
+  In the CI run of commit 6c9e31e a startup run took 553 to 583 s, against about 14 minutes.
+* ``rc_tune``'s search deck stops when done passes 95 % of vdd instead of running 55 cycles
+  (tuning notes). ``signoff sim`` of rc_tune at tt with both samples, at the 24-cycle wait, gave
+  exactly the figures of the CI run of 6ce5254 (tuned errors +0.9494 and +0.8409 % fast, +0.1366
+  and +0.0767 % slow; untuned +0.7848, +1.099, +0.09544 and +0.3576 %; codes 6), and so did every
+  rc_tune run of the CI run of 6c9e31e, at all four corners with both samples. KLU in the search
+  deck was tried at tt in fast mode: 132,036 Newton iterations and 647 s against 132,128 and
+  656 s, so the deck keeps the default solver.
+* The DC decks read their 128 codes from done + 8 instead of done + 16, and are 192 periods long
+  instead of 202. Cutting the end of a transient leaves every earlier time point as it was. On
+  the 13 records of the CI run of 6ce5254 that reached their end, the mean over 128 codes from
+  done + 8 was within one code in 128 (0.2232 % FS) of the mean from done + 16 in every record,
+  while from done + 4 it was two codes apart in one (dc_fast at tt, sample 1: 0.000 against
+  +0.446 % FS).
+
+Tried in CI and reverted: the 24-cycle wait again, with the forced time points after rising
+edges only, where every stop recorded since the strobe change had fallen. Decks of 184 periods
+were first run with the comb starting at 40 periods, so that the search ran with ngspice's own
+steps, by ``signoff sim`` at commit 9f413a2:
+
+.. list-table:: DC decks at 184 periods, 24-cycle wait, comb after rising edges from 40 periods
+   :header-rows: 1
+
+   * - Deck and corner
+     - Code, done
+     - Mean error (% FS)
+     - Newton iterations up to done and in all
+     - Analysis time (s)
+   * - dc_fast tt
+     - 6, 526.130 ns
+     - +0.2232
+     - 46,457 and 129,751
+     - 1,605
+   * - dc_fast ss_hot
+     - 1, 526.115 ns
+     - +0.2232
+     - 42,471 and 123,823
+     - 1,564
+   * - dc_fast ss_cold
+     - 1, 526.117 ns
+     - +0.2232
+     - 50,190 and 134,627
+     - 1,719
+   * - dc_fast ff_cold
+     - 12, 526.117 ns
+     - 0.0000
+     - 46,787 and 132,025
+     - 1,693
+   * - dc_slow tt
+     - 6, 2,101.124 ns
+     - 0.0000
+     - 48,774 and 139,413
+     - 1,760
+   * - dc_slow ff_cold
+     - 13, 2,101.109 ns
+     - +0.2232
+     - 47,967 and 140,775
+     - 1,809
+
+The codes were those of the CI run of 6ce5254, and for dc_slow at ff_cold, where that run stopped,
+that of the CI run of a2551de; the means lay within one code in 128 of those runs' means. A run
+took about a fifth less analysis time than the 202-period decks with the comb after both edges
+(2,034 s at tt in the CI run of 6ce5254, at 194 periods). The same ``signoff sim`` run also
+started the mismatch samples at each corner, which CI does not run, and dc_fast at ss_hot, sample
+1, stopped with "timestep too small" (vrefp) at 15.9 ns, 3.4 ns after the first rising clock edge
+and at trtol 1, before the comb had started. With the comb from the start (commit 6c9e31e),
+16-period cuts of the written decks, run in ngspice, ran through at ss_hot sample 1 and the three
+tt samples.
+
+The clean-clone CI run of 6c9e31e gave every rc_tune and startup figure of the CI run of 6ce5254,
+and dc_fast found codes 6, 1 and 1 at tt, ss_hot and ss_cold with means of +0.2232 % FS each, in
+1,701, 1,654 and 1,776 s of analysis time. dc_fast at ff_cold stopped with "timestep too small"
+(cause unrecorded) at 1.81391 us, 1.39 ns after a rising edge and 103 periods after done, in the
+loop at trtol 7. The CI run was stopped there. Both stops at ff_cold in CI, this one and dc_slow's
+in the run of 6ce5254 (2.901 us, with the comb after both edges and the 24-cycle wait), fell about
+1.4 ns after a rising edge, between the comb's points at 1.25 and 1.5 ns, where the step is
+already at most about 100 ps. So a denser comb there is not known to help, and the cause stays
+open.
+
+The decks therefore went back to the 32-cycle wait and the comb after both edges from the start
+(commit 02c5d81). Up to 192 periods their trajectories are those of the 202-period decks that ran
+through at every corner and sample in the clean-clone run of a2551de on this machine and in CI's
+run of 9b2d1fe, as long as the machine computes them alike.
+
+Tried and not taken:
+
+* KLU as the cause of the stops. The deck of the CI run of 6ce5254 that stopped (dc_slow at
+  ff_cold, 2.901 us) stopped again at the same time step when run in ngspice, and with itl4 40
+  too. Without KLU, and with KLU and rshunt 1e12, it ran past that point to 3 us; but both runs
+  had left the first one's trajectory during the search (14,376 or 14,382 accepted points up to
+  done, 18,362 or 18,364 at 3 us), so they show nothing about the cause. Up to done, KLU was 7 %
+  faster than the default solver on equal iterations (999 s against 1,075 s).
+* No comb, without KLU, with the loop at trtol 7 from done, on the full decks of that run: dc_slow
+  at tt stopped 1.75 ns after the rising edge at 4.5 us (cause unrecorded) and at ff_cold 1.3 ns
+  after the edge at 6.3 us (vrefp). Before they stopped, the loop at tt took about 826 Newton
+  iterations a period, more than the roughly 670 with the comb, because the large steps fail and
+  are retried. Up to done the same decks took 44,420 to 49,743 iterations against 52,861 to
+  56,228 with the comb after both edges.
+* No comb with the whole run at trtol 7 (dc_fast at ss_cold): stopped in the search at 402 ns,
+  2.4 ns after a rising edge (vrefp).
+
 dc_slow stopped on a clock edge with a large maximum step
 ----------------------------------------------------------
 
