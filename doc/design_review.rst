@@ -80,9 +80,10 @@ First review
        preamplifier phases took the circuit from 1,311 to 995 MOS, and the strobe now ends with
        the falling clock edge. No looser solver setting held on every full run, and the DC decks
        and the sine were shortened to 208 and 592 periods (integration notes).
-     - Partly open. A fast period costs 1,111 Newton iterations (about 8 to 9 s of CPU), and
-       the clean-clone CI run of 492f113 took 494 CPU-minutes, so the 200 CPU-minutes aimed at is not
-       reached and the sine does not fit (``sim_cost`` in the pending list).
+     - Partly open. A fast period costs 1,111 Newton iterations (about 8 to 9 s of CPU). The
+       clean-clone CI run of 02c5d81 took 91 minutes and 627 CPU-minutes on an 8-core machine,
+       inside the 100 minutes aimed at there but not the 200 CPU-minutes, and the sine does not
+       fit (``sim_cost`` in the pending list; integration notes, CI time).
    * - 10
      - OTA1 cannot hold 50 dB into R2 = 20 kOhm, and the first integrator leaks inside the band.
      - high

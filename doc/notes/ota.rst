@@ -114,7 +114,7 @@ period for 40 periods. Overshoot is taken against the mean of the last six sampl
 is the time after which every sample stays within 10 % of the step. Until commit fb6b428 the
 startup bench ran that step itself after each ramp; it moved to ``cm_step``, which no row reads
 and ``signoff sim`` runs, because it was about a third of startup's CPU (``signoff sim`` at tt:
-bias_ratio and cm_error_mv equal to six digits without it). ``cm_step`` at tt gave 18.5 %,
+bias_ratio and cm_error_mv equal to the digits printed without it). ``cm_step`` at tt gave 18.5 %,
 22.0 %, 87.5 ns and 25 ns on the circuit of this landing (``signoff sim``).
 
 .. list-table:: Common-mode step of 10 mV after the 100 ns ramp, nominal, from the startup bench before the step moved to cm_step

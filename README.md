@@ -31,8 +31,8 @@ Every figure below comes from ngspice on the schematic netlists (no layout yet).
 pending is listed in `signoff/pending` with its reason.
 
 Figures marked CI come from `signoff run signoff/scribetune.toml` inside the clean-clone
-`.ci/run` of commit a2551de on this machine, the circuit of this landing, each the worst over the
-corners and samples that its row names.
+`.ci/run` of commit 02c5d81 on this machine, the circuit and row benches of this landing, each the
+worst over the corners and samples that its row names.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -47,17 +47,19 @@ corners and samples that its row names.
 | Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold | met (CI, schematic) |
 | Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
 | OTA output common-mode error after start-up | at most 20 mV | 9.6 mV | ff_cold | met (CI, schematic) |
-| DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | -0.22 % FS | ff_cold | met (CI, schematic) |
-| DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | +0.22 % FS | tt and ss_hot | met (CI, schematic) |
+| DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | +0.22 % FS | tt and ss_hot | met (CI, schematic) |
+| DC mean at +0.5 FS, slow mode, four corners | within 2 % FS | +0.22 % FS | ss_cold and ff_cold | met (CI, schematic) |
 | DC mean at +0.5 FS with mismatch, fast mode, three samples | within 2 % FS | +0.45 % FS | tt, sample 2 | met (CI, schematic) |
-| DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | +0.45 % FS | tt, sample 2 | met (CI, schematic) |
+| DC mean at +0.5 FS with mismatch, slow mode, three samples | within 2 % FS | +0.67 % FS | tt, sample 2 | met (CI, schematic) |
 | SNDR of the -6 dBFS sine, fast mode, tt | at least 50 dB | 57.5 dB outside CI, earlier circuit | tt | pending: stopped in CI (simulation cost) |
 | Fast-mode power, tt | at most 5 mW | 1.94 mW outside CI, earlier circuit | tt | pending: measured by the sine |
 | Model agreement and model SNDR | | none | | pending: the model is not built |
 | Tuning logic bench, reset test and flow | | none | | pending: not built |
 
 The whole-modulator decks run the search at trtol 1 and the loop from done at trtol 7 (Simulation
-cost). The DC searches found 6, 1, 1 and 12 in fast mode and 6, 1, 2 and 13 in slow mode at tt, ss_hot, ss_cold and ff_cold. rc_tune found 6, 1, 1 or 2 and 13 in both modes.
+cost), and average 128 codes from done + 8. The DC searches found 6, 1, 1 and 12 in fast mode and
+6, 1, 2 and 13 in slow mode at tt, ss_hot, ss_cold and ff_cold. rc_tune found 6, 1, 1 or 2 and 13
+in both modes.
 
 A two-stage ota1 (a common-source stage after the folded cascode, with Miller compensation) read
 74.4 to 82.7 dB over the corners in ota1_ac, but its common-mode loop latched with the outputs near
@@ -110,52 +112,52 @@ Block figures outside the rows, on the schematic:
 Device evaluation of the PSP transistors through OSDI is most of the CPU of a whole-modulator run,
 so the cost of a clock period is the MOS count times the Newton iterations of the period. The
 circuit has 995 MOS (1,311 before the shared decoder, the leaner DAC latches and strobe lines, and
-the removal of the unused preamplifier phases). The decks keep ngspice's default truncation
-tolerances, KLU and reltol 2e-3. The search runs at the trtol of 1 that the XSPICE pins of
-`tune_sar` force, and the DC decks and the sine run the loop from done at trtol 7, with a comb of
-forced time points after each clock edge (`doc/notes/integration.rst`, loop from done at trtol 7).
-At tt in fast mode that setting gave the same code, done time and mean as trtol 1 at about 30 %
-fewer Newton iterations after done. It was taken into the DC decks before its comparison at the
-other corners, for CI time on this machine, and dc_fast_trtol1 and dc_slow_trtol1 keep the
-references.
+the removal of the unused preamplifier phases). The whole-modulator decks keep ngspice's default
+truncation tolerances, KLU and reltol 2e-3. The search runs at the trtol of 1 that the XSPICE pins
+of `tune_sar` force, and the DC decks and the sine run the loop from done at trtol 7, with a comb
+of forced time points after each clock edge (`doc/notes/integration.rst`, loop from done at
+trtol 7, and CI time). At tt in fast mode that setting gave the same code, done time and mean as
+trtol 1 at about 30 % fewer Newton iterations after done; dc_fast_trtol1 and dc_slow_trtol1 keep
+the references, and the comparison at the other corners and samples is still owed.
 
 One clock period in steady state, with the code held at 6 (`ovr`) and +0.5 FS in, run in ngspice
-on the deck that `signoff sim` writes, beside 8 to 12 other runs on this 8-core machine:
+on the deck that `signoff sim` writes, beside 8 to 12 other runs on this 8-core machine (same
+circuit, measured before this landing):
 
 | Mode | Periods timed | Accepted time points a period | Newton iterations a period | CPU a period |
 |---|---|---|---|---|
 | fast, 80 MHz | 24 | 210 | 1,111 | 9.2 s |
 | slow, 20 MHz | 16 | 235 | 1,285 | 10.4 s |
 
-The same fast-mode run took 7.6 s a period and 1,186 iterations before the strobe change and the
-removal of the preamplifier phases, beside 7 other runs. The CPU of an iteration grows with the
-machine's load and differs between machines, so the iteration count is the better measure of the
-circuit. The machine of this landing is slower than the last one: beside other runs a Newton
-iteration of the whole modulator took about 12.4 to 13.8 ms against about 8.3 ms. The runs of the
-clean-clone CI run of commit a2551de, one job a core, took these wall times:
+The CPU of an iteration grows with the machine's load and differs between machines (about 12.4 to
+13.8 ms a Newton iteration of the whole modulator here, beside other runs), so the iteration count
+is the better measure of the circuit. In dc_fast at tt of the CI run below, the search took 60,573
+Newton iterations and 672 s up to done (626 ns, 50.1 periods, about 13 s a period at trtol 1), and
+the 142 periods after done at trtol 7 took the other 1,081 s of its 1,753 s (about 7.6 s a period).
+
+The clean-clone `.ci/run` of commit 02c5d81 on this machine (empty HOME, `/usr/bin/time -v bash
+.ci/run`) took 1:31:10 and 627 CPU-minutes (user 37,547 s, system 80 s) and ended SIGNOFF OPEN.
+The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes, and that of a2551de 125
+minutes and 848. The submission of commit fb6b428, whose rows and row benches were those of
+9b2d1fe (passed by CI in 5,931 s), did not finish inside CI's 7,200 s, so CI's machines differ by
+at least a fifth. The runs of 02c5d81, one job a core, took these wall times:
 
 | Bench | Runs | Periods | Time of one run |
 |---|---|---|---|
 | ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
-| startup | 4 corners | | about 16 minutes |
-| rc_tune | 4 corners x 2 samples | a search and a slave run in each mode | about 32 minutes with the loaded slave, which has since moved to rc_tune_loaded (about 7 minutes less) |
-| dc_fast | 4 corners and 3 samples at tt | 208 (202 since), of which 50 up to done at trtol 1 | about 35 minutes (capped at 75) |
-| dc_slow | 4 corners and 3 samples at tt | 208 (202 since), of which 50 up to done at trtol 1 | about 39 minutes (capped at 75) |
+| startup | 4 corners | | 8 to 8.5 minutes (about 14 with the common-mode step, which moved to `cm_step`) |
+| rc_tune | 4 corners x 2 samples | a search and a slave run in each mode; the search stops at done | 21.6 to 23.4 minutes |
+| dc_fast | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 26 to 30 minutes (capped at 75) |
+| dc_slow | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 29 to 31 minutes (capped at 75) |
 | sine_tt | tt | 592 | stopped at 2 minutes |
 
-In dc_fast at tt the run took 60,573 Newton iterations and 754 s up to done (626 ns, 50.1
-periods, about 15 s a clock period at trtol 1 on this machine), and the 158 periods after done at
-trtol 7 took the other 1,321 s of its 2,075 s (about 8.4 s a period). The whole `.ci/run` of commit a2551de on a clean clone took 125 minutes on this 8-core machine and 848 CPU-minutes (user and system time from `/usr/bin/time -v`), against 77 minutes and 494 CPU-minutes for commit 492f113 on the last landing's machine. That is over CI's 120 minutes, so the loaded slave then left the row bench and the DC records were cut to 202 periods, about 10 minutes less by estimate; that change was not timed in a full CI run. Both figures are far above the 200 CPU-minutes aimed at, so it would not finish on
-a 2-core machine (`sim_cost` in the pending list). That circuit landed, and CI passed it in 5,931 s.
-
-The clean-clone `.ci/run` of commit 6ce5254, on the same circuit but for a settle wait of 24 cycles in
-`tune_sar` and DC decks of 194 periods, took 1:48:36 on this machine and 719 CPU-minutes (user
-43,064 s and system 101 s, `/usr/bin/time -v`). rc_tune took about 23 minutes a run, startup 14,
-dc_fast about 32 and dc_slow about 35. It ended SIGNOFF FAIL, because dc_slow at ff_cold stopped
-with "timestep too small" in the loop at trtol 7, so the wait went back to 32 cycles and the decks
-to 202 periods, the circuit and benches of the landing before (`doc/notes/integration.rst`, start-up
-stop and shorter records). No clean-clone run of the present commit was made; its rows, cells and
-benches are those of commit 9b2d1fe but for the benches without a row (`loop_delay`, `reset_hold`).
+That is inside the 100 minutes aimed at on this machine, but three times the 200 CPU-minutes
+aimed at, so it would not finish on a 2-core machine (`sim_cost` in the pending list). The 14 DC
+runs are about two thirds of it, and signoff starts them after rc_tune, in the order of the locked rows. A
+24-cycle settle wait with the comb after rising edges only cut a DC run by about a fifth, but
+dc_fast at ff_cold stopped in the loop in the CI run of commit 6c9e31e, so this landing keeps the
+32-cycle wait and the comb after both edges, whose trajectories CI has run through
+(`doc/notes/integration.rst`, CI time).
 
 ## Use
 
