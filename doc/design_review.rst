@@ -245,7 +245,8 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
        no mode-set weights. Open.
      - ``loop_delay`` with ``signoff sim`` at commit ed1b1ca; ``make loop`` with those ranges:
        the present weights keep 0.83 to 0.85 FS in fast mode and 0.79 to 0.80 FS in slow mode
-       (loop notes)
+       (loop notes). ``dc_fast_duty55`` (no row) at ss_cold with ``signoff sim`` on the cells of
+       commit 6f20b00: code 1 and +0.22 % FS, where dc_fast at 50 % duty gave code 1 and 0.00 % FS
    * - C3
      - ota1's gain rested on its load: 47.7 dB at ss_hot with the summer's load, 33 dB at 0.43 V
        differential, and no resizing of the single stage reached 50 dB.

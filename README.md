@@ -105,6 +105,7 @@ Block figures outside the rows, on the schematic:
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns; 1.17 ns with the units in four pieces (commit d1d9c5d, not in these cells) | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
+| `dc_fast_duty55` | ss_cold | code 1, done at 626.13 ns, mean error +0.22 % FS (one code in 128), whole run at trtol 1 in 38 minutes beside other runs; dc_fast at 50 % duty found code 1 and 0.00 % FS there | `signoff sim --corner ss_cold --samples 0` on the cells of commit 6f20b00 |
 | `dc_slow_duty45` | tt | code 6, done at 2,501 ns, mean error 0.00 % FS, 1,538 CPU-s | the deck that `signoff sim` wrote at commit 874f48f, run to its end in ngspice after its `signoff sim` run timed out at low priority beside the sign-off run |
 
 ## Simulation cost
