@@ -1,8 +1,8 @@
 master integrator phase margin
 
-* ota1 with R_m = 30 kohm a side tied to the references, as in the window, and a comparator
+* ota_master with R_m = 30 kohm a side tied to the references, as in the window, and a comparator
 * input pair of w=4u l=0.5u on a 10 uA bench tail at its outputs
-* loop gain by Tian's double injection at the ota1 inputs, differential mode, fast mode
+* loop gain by Tian's double injection at the ota_master inputs, differential mode, fast mode
 * (copy f, 1.2267 pF) and slow mode (copy s, 4.907 pF), both half a code step below nominal
 * cap_cmim stand-ins until cap_array_master exists
 
@@ -23,7 +23,7 @@ xcmfn ofn vgfp cap_cmim w=28.54u l=28.54u m=1
 icmpf vdd ctf 10u
 xcmpfp 0 ofp ctf ctf sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 xcmpfn 0 ofn ctf ctf sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-xo1f ifp ifn ofp ofn cm ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota1
+xo1f ifp ifn ofp ofn cm ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota_master
 efp efp 0 value={v(cm)+(v(ofn)-v(ofp))/2}
 efn efn 0 value={v(cm)+(v(ofp)-v(ofn))/2}
 lfp efp vgfp 1e9
@@ -41,7 +41,7 @@ xcmsn osn vgsp cap_cmim w=57.14u l=57.14u m=1
 icmps vdd cts 10u
 xcmpsp 0 osp cts cts sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 xcmpsn 0 osn cts cts sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-xo1s isp isn osp osn cm ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota1
+xo1s isp isn osp osn cm ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota_master
 esp esp 0 value={v(cm)+(v(osn)-v(osp))/2}
 esn esn 0 value={v(cm)+(v(osp)-v(osn))/2}
 lsp esp vgsp 1e9

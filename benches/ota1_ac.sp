@@ -21,6 +21,13 @@ vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}
+* the output-stage gates start near a threshold, or the operating point at ff_cold fails
+.nodeset v(xo1a.gp)=0.4 v(xo1a.gn)=0.4 v(xo1b.gp)=0.4 v(xo1b.gn)=0.4
+.nodeset v(xo2a.gp)=0.4 v(xo2a.gn)=0.4 v(xo2b.gp)=0.4 v(xo2b.gn)=0.4
+* and with the start-up line low and the sense node at vcm, or the operating points at swing
+* fail at ss_cold
+.nodeset v(xo1a.st)=0 v(xo1b.st)=0 v(xo2a.st)=0 v(xo2b.st)=0
+.nodeset v(xo1a.cms)={vcm} v(xo1b.cms)={vcm}
 
 * array gate lines at code 6, fast mode
 vhi hi 0 {vdd}

@@ -13,6 +13,10 @@ vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 xbias vdd 0 vbn vbp vbnc vbpc bias_gen
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}
+* the output-stage gates start near a threshold, or the operating point at ff_cold fails
+.nodeset v(xo2f.gp)=0.4 v(xo2f.gn)=0.4 v(xo2s.gp)=0.4 v(xo2s.gn)=0.4
+* and with the start-up line low
+.nodeset v(xo2f.st)=0 v(xo2s.st)=0
 
 * fast mode
 xr2fp cm vgfp 0 rppd w=1u l=774u b=0 m=1

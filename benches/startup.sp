@@ -2,7 +2,7 @@ bias and common-mode start-up with the clock running
 
 * the supply ramps from zero in 100 ns and then in 10 us, with the bench clock driving clkgen;
 * 24 cycles after each ramp bias_ratio is a unit nmos mirror at vbn over its tt current
-* (9.91 uA) and cm_error_mv the larger common-mode error of the two otas over the 24th cycle.
+* (9.91 uA) and cm_error_mv the largest common-mode error of the three otas over the 24th cycle.
 * Each run stops 1 ns after that cycle: the common-mode step that followed it here is the
 * cm_step bench, which no row reads (simulation cost in the README)
 
@@ -15,7 +15,7 @@ bias and common-mode start-up with the clock running
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(o2p) v(o2n) i(vmir) v(cm)
+save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) i(vmir) v(cm)
 foreach tr 100n 10u
   alterparam tramp=$tr
   let trv = $tr
@@ -31,11 +31,13 @@ foreach tr 100n 10u
   tran 0.5n $&tstop 0 $&tmax uic
   let cm1 = (v(o1p)+v(o1n))/2-v(cm)
   let cm2 = (v(o2p)+v(o2n))/2-v(cm)
+  let cm3 = (v(o3p)+v(o3n))/2-v(cm)
   meas tran e1 avg cm1 from=$&ta to=$&tm
   meas tran e2 avg cm2 from=$&ta to=$&tm
+  meas tran e3 avg cm3 from=$&ta to=$&tm
   meas tran imir find i(vmir) at=$&tm
   let ratio = imir/9.91u
-  let err = 1000*max(abs(e1), abs(e2))
+  let err = 1000*max(max(abs(e1), abs(e2)), abs(e3))
   echo "bias_ratio = $&ratio"
   echo "cm_error_mv = $&err"
 end

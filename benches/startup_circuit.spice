@@ -1,5 +1,6 @@
 * start-up surroundings shared by startup and cm_step: supply ramp, bench clock into clkgen,
-* bias_gen with a unit mirror, and both integrators with their real cells and loads
+* bias_gen with a unit mirror, both integrators and the master integrator with their real cells
+* and loads
 * expects the parameters tramp, tclk, tclk0 and tstep; cmo is the OTAs' vcm pin, stepped at tstep
 *
 * the integrators carry rin, rin2 and the real arrays at code 6 in fast mode; the DAC units are
@@ -40,3 +41,17 @@ xs2p o2p 0 cap_cmim w=11.5u l=11.5u m=1
 xs2n o2n 0 cap_cmim w=11.5u l=11.5u m=1
 xo2 g2p g2n o2p o2n cmo ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota2
 
+
+* master integrator, r_m as three rin a side to vcm, its array at code 6; the comparator's
+* sampling units are stood in for by the same 0.13 pF a side
+xrm1p cm m1p 0 rin
+xrm2p m1p m2p 0 rin
+xrm3p m2p g3p 0 rin
+xrm1n cm m1n 0 rin
+xrm2n m1n m2n 0 rin
+xrm3n m2n g3n 0 rin
+xc3p o3p g3n 0 vdd vdd 0 vdd 0 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 0 cap_array_master
+xc3n o3n g3p 0 vdd vdd 0 vdd 0 0 vdd 0 0 0 0 vdd vdd vdd vdd 0 vdd 0 0 cap_array_master
+xs3p o3p 0 cap_cmim w=11.5u l=11.5u m=1
+xs3n o3n 0 cap_cmim w=11.5u l=11.5u m=1
+xo3 g3p g3n o3p o3n cmo ph1 ph2 vbn vbp vbnc vbpc vdd 0 ota_master
