@@ -1,15 +1,31 @@
 OTA and bias design notes
 =========================
 
-ota1 and ota2 are recycling folded cascodes. The PMOS input pair is split into halves, and
-one half of each side drives a cascoded NMOS diode whose 1:2 mirror sinks current at the
-opposite fold, so the transconductance is three times that of one half while the fold carries
-twice the half current. The output branches have NMOS cascodes at vbnc and PMOS loads at
-vbp with cascodes at vbpc. The common-mode loop senses the outputs with small capacitors
-refreshed by switched capacitors on ph1 and ph2, and an error pair compares the sense node
-with vcm and steers the reference current of the tail. NMOS pseudo-resistors from the
-outputs to the sense node set its DC level when the switches stand still, as in the AC
-benches. bias_gen is a constant-gm cell with an rppd resistor, two self-cascode branches for
+ota1 and ota2 are two-stage amplifiers, and the master has its own single-stage cell,
+ota_master. The first stage of ota1 and ota2, and the whole of ota_master, is a recycling
+folded cascode. The PMOS input pair is split into halves, and one half of each side drives a
+cascoded NMOS diode whose 1:2 mirror sinks current at the opposite fold, so the
+transconductance is three times that of one half while the fold carries twice the half
+current. The folds have NMOS cascodes at vbnc and PMOS loads at vbp with cascodes at vbpc.
+
+In ota1 and ota2 the fold outputs (gp, gn) drive only the gates of a common-source NMOS stage
+(mo1, mo2) with a PMOS load at vbp, so the integrator load no longer sets the gain. Each side
+is compensated by a cmim Miller capacitor from the output to gp in series with an rppd nulling
+resistor. ota_master has no second stage and carries 1.94 pF of output compensation a side.
+
+The common-mode loop senses the outputs with small capacitors refreshed by switched capacitors
+on ph1 and ph2, and an error pair compares the sense node (cms) with vcm and steers the
+reference current of the tail. NMOS pseudo-resistors from the outputs to the sense node set
+its DC level when the switches stand still, as in the AC benches. In the two-stage cells more
+tail current lowers gp through the recycled sinks and so raises the outputs, so the sense node
+drives the other side of the error pair than in ota_master.
+
+The two-stage cells also carry a start-up. The reference side of the error pair drains into
+a diode (msd) whose 2x mirror (msm) pulls the line st against a unit PMOS source (msp). When
+the output common mode sits so far below vcm that the reference side carries under an eighth
+of the pair tail, st rises and msu1 and msu2 pull gp and gn down, which turns the output
+devices off. It exists because of the array reset, which ties each output to an input (see
+Reset loop). bias_gen is a constant-gm cell with an rppd resistor, two self-cascode branches for
 vbnc and vbpc, and a start-up branch.
 
 .. list-table:: Ports
@@ -19,13 +35,53 @@ vbnc and vbpc, and a start-up branch.
      - Ports
    * - bias_gen
      - vdd vss vbn vbp vbnc vbpc
-   * - ota1, ota2
+   * - ota1, ota2, ota_master
      - inp inn outp outn vcm ph1 ph2 vbn vbp vbnc vbpc vdd vss
 
 vbn is not used inside the OTAs. The unit mirrors of bias_gen carry 9.9 uA at tt, and the
 constant-gm current falls to 0.65 of that at ss_cold.
 
-.. list-table:: Schematic results, signoff sim at each corner
+.. list-table:: Sizes of the two-stage cells
+   :header-rows: 1
+
+   * - Device
+     - ota1
+     - ota2
+   * - input quarters m1a to m2b
+     - 140u/0.3u, 72.5 uA at tt
+     - 24u/0.3u
+   * - tail mt
+     - 232u/0.5u, 290 uA at tt
+     - 64u/0.5u
+   * - recycling mirrors m3a, m4a (1:2 to m3b, m4b)
+     - 20u/0.6u
+     - 8u/0.5u
+   * - output NMOS mo1, mo2
+     - 48u/0.3u, 145 uA at tt
+     - 16u/0.3u
+   * - output load mlo1, mlo2
+     - 87u/1u
+     - 30u/1u
+   * - Miller capacitor cm1, cm2
+     - 44u x 44u, 2.9 pF
+     - 24u x 24u, 0.85 pF
+   * - nulling resistor rz1, rz2
+     - rppd 1u/2.5u
+     - rppd 1u/9u
+   * - start-up msd, msm, msp
+     - 2u/1u, 4u/1u, 6u/1u
+     - 2u/1u, 4u/1u, 6u/2u
+   * - start-up pull-downs msu1, msu2
+     - 2u/0.13u
+     - 1u/0.13u
+
+ota1's Miller capacitor was sized for the master loop in slow mode, when one cell served both.
+The master now has ota_master, whose trim was measured on it, so that capacitor could shrink for
+int1. It was left as it was, because the reset loop below has the least margin of any loop of
+the cell. In an operating point at tt, ota1 drew 0.95 mW and ota2 0.30 mW (ngspice outside
+signoff on the netlists of commit f82ac20, the same cells as here).
+
+.. list-table:: Schematic results of the two-stage cells, signoff sim at each corner
    :header-rows: 1
 
    * - Figure
@@ -34,65 +90,146 @@ constant-gm current falls to 0.65 of that at ss_cold.
      - ss_cold
      - ff_cold
    * - ota1_ac dc_gain_db
-     - 50.0
-     - 47.7
-     - 49.7
-     - 51.4
+     - 80.2
+     - 74.4
+     - 82.7
+     - 82.5
    * - ota1_ac swing_gain_db, 0.43 V differential
-     - 38.3
-     - 33.0
-     - 45.2
-     - 43.1
-   * - ota1_ac gain at 0.29 V differential
-     - 45.7
-     - 38.9
-     - 49.5
-     - 50.2
+     - 79.9
+     - 73.4
+     - 82.6
+     - 82.5
    * - ota1_ac ugbw_mhz
-     - 195
-     - 155
-     - 155
-     - 248
-   * - ota1_ac phase_margin_deg
-     - 84.3
+     - 269
+     - 193
+     - 186
+     - 379
+   * - ota1_ac fca_mhz
+     - 105.9
      - 84.7
-     - 85.5
-     - 83.4
+     - 84.2
+     - 133.7
+   * - ota1_ac phase_margin_deg
+     - 88.7
+     - 88.3
+     - 87.6
+     - 88.0
    * - ota2_ac phase_margin_deg, worse mode
-     - 61.4
-     - 62.3
-     - 63.2
-     - 59.9
-   * - master_ac phase_margin_deg, worse mode
+     - 76.7
+     - 79.2
+     - 78.6
+     - 71.7
+   * - master_ac phase_margin_deg (ota_master), worse mode
      - 60.1
      - 61.2
      - 62.5
      - 58.1
-   * - startup bias_ratio
-     - 1.00
-     - 1.04
-     - 0.65
-     - 1.07
-   * - startup cm_error_mv, worse ramp
-     - 2.0
-     - 7.4
-     - 8.7
-     - 9.6
+   * - reset_loop reset_pm_ota1_deg
+     - 53.2
+     - 56.6
+     - 56.8
+     - 47.0
+   * - reset_loop reset_pm_slave_deg
+     - 54.7
+     - 58.9
+     - 59.3
+     - 47.0
+   * - reset_loop reset_pm_ota2_deg
+     - 60.1
+     - 62.7
+     - 61.7
+     - 54.6
+   * - reset_loop reset_fc_ota1_mhz
+     - 186.8
+     - 134.4
+     - 128.1
+     - 252.2
 
-The ota1_ac and startup figures come from the benches with the real cells and loads described
-below. The ota2_ac and master_ac figures are from earlier runs of the same cells. dc_gain_db
-misses the specification's 50 dB at ss_hot and ss_cold (see Known limits).
+Every figure in that table comes from ``signoff sim signoff/scribetune.toml ota1_ac ota2_ac
+master_ac reset_loop --corner tt,ss_hot,ss_cold,ff_cold -j 3`` on commit ffc0401. ota1 meets
+the 53 dB and 45 dB gain aims at every corner and the 250 MHz bandwidth aim at tt, and it
+misses the 200 MHz aim at ss_hot and ss_cold. ugbw_mhz is the unity crossing of the open-loop
+gain with the full integrator load. The loop gain of the first integrator crosses unity lower,
+at fca_mhz, because the input capacitance of ota1 (0.8 pF a side) and the DAC resistors load
+the summing nodes.
 
-In an operating point at tt, ota1 draws 0.59 mW, ota2 0.18 mW and bias_gen 0.049 mW. The
-input offset of ota1 is 0.82 mV sigma over 100 mismatch samples at tt, and that of ota2
-1.6 mV over 50, run in ngspice with the kit's mismatch libraries outside signoff.
+The input offset of the single-stage cell (now ota_master) is 0.82 mV sigma over 100 mismatch
+samples at tt, and that of the former single-stage ota2 1.6 mV over 50, run in ngspice with the
+kit's mismatch libraries outside signoff. The offset of the two-stage cells was not run.
 
-ugbw_mhz is the unity crossing of the open-loop gain with the full integrator load. The
-loop gain of the first integrator crosses unity lower, and ota1_ac prints that crossing as
-fca_mhz: 80.5 MHz at ss_hot, 80.4 at ss_cold, 95.2 at tt and 112.8 at ff_cold in the CI run of
-commit a2551de. It is lower because the input capacitance of ota1 (0.8 pF a side) and the DAC resistors load the
-summing nodes. The real arrays cost about 10 % of ugbw_mhz against the cmim stand-ins they
-replaced, which leaves 155 MHz at ss_hot and ss_cold.
+Reset loop
+----------
+
+While an array is in reset, its reset switch (cap_array, about 500 Ohm at ss_cold) ties each
+output to the opposite input, with the shorted array across it. The OTA then runs in unity
+feedback into the capacitance of its own virtual-ground node (the input gates, rin, the DAC
+units and the array's bottom plate), and the input common mode follows the output common mode.
+``reset_loop`` gives the differential loop gain of ota1 in int1, of ota1 in rc_tune's slave at
+code 2 and of ota2 in int2 in that configuration, by Tian's double injection at the OTA inputs.
+It crosses higher than in the integrator, where the array's capacitance divides the feedback,
+and the margin falls to 47 deg at ff_cold. The same bench injects a common-mode signal at the
+inputs, where the path through the input pair is 30 to 47 dB below unity at every corner at the
+operating point. The small-signal loops in reset are therefore stable, with less margin than the
+integrator.
+
+``reset_hold`` (no row) holds int1, int2, rc_tune's slave and the master in reset from a 5 ns
+supply ramp, as rc_tune ramps, with clkgen running. After 10 cycles every output is pulled to
+vdd through a PMOS switch for 10 ns, after 25 cycles to vss through an NMOS switch, and the hold
+ends after 40 cycles. int1 has rin, the DAC units' resistors to vcm and the real arrays at code
+6 in fast mode, and it drives int2 through rin2. The slave is built as rc_tune builds it (rin
+from a 50 Ohm source at vcm, its arrays at code 2 and rin2 into vcm) with a 2 mV source in
+series with one input, so that the nominal corners excite the differential mode. The master is
+the master cell with m_reset held high. ``reset_peak_diff_mv`` is the largest differential output
+of the four OTAs over the hold, from two cycles after the ramp and two cycles after each pull,
+and the bench fails above 20 mV. ``reset_cm_mv`` and ``reset_diff_mv`` are averages over the
+cycle before each pull and before release, and ``release_cm_mv`` the common-mode error over the
+fifth cycle after release. The bench saves the differential and common-mode outputs of the four
+OTAs in reset_hold.txt.
+
+.. list-table:: reset_hold on the two-stage cells, nominal corners
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - reset_peak_diff_mv, worst cell
+     - 89.9 (slave)
+     - 16.6 (master)
+     - 233.5 (slave)
+     - 76.7 (slave)
+   * - reset_cm_mv
+     - -69.6
+     - -91.8
+     - 99.9
+     - -71.8
+   * - reset_diff_mv
+     - -2.0
+     - -2.0
+     - -32.4
+     - -2.0
+   * - release_cm_mv
+     - 7.9
+     - 3.1
+     - 7.2
+     - 9.5
+   * - result
+     - fails
+     - passes
+     - fails
+     - fails
+
+These figures come from ``signoff sim signoff/scribetune.toml reset_hold --corner
+ss_cold,tt,ss_hot,ff_cold -j 2`` on commit ffc0401, whose cells are those of commit f82ac20.
+Every failure is rc_tune's slave with its 2 mV offset, while int1's ota1 and ota2 stay below
+0.001 mV without mismatch. The master on ota_master reads up to 16.6 mV, while it settles from
+the ramp. rc_tune's slave itself, at ss_cold with mismatch sample 1 (``signoff sim
+signoff/scribetune.toml rc_tune --corner ss_cold --samples 2 -j 1``, same commit), swung by up
+to 254 mV differential in fast mode from 90 ns while its array was held, and it was released at
+128 ns while still swinging (175 mV three nanoseconds before). The tuned errors still read
++3.85 % in fast mode and +1.81 % in slow mode at code 2, inside the 5 % rows, because they are
+taken from the output slope after the step, so the rows alone do not show the failure.
 
 The AC benches hold the switches static, so ota1_ac puts back what the switching does at DC.
 The summer resets its x1 tracking capacitors (17 units a side, 73 to 80 fF of input capacitance
@@ -101,8 +238,8 @@ held 0.1 V apart, drew a mean current equal to 166 kOhm a side to vcm at tt and 
 ss_hot in fast mode. ota1_ac loads each output with 160 kOhm to vcm for it, in parallel with
 R2, so the load at DC is about 85 kOhm a side instead of 200 kOhm. The switched sense
 capacitors of the CMFB act like 2.43 Mohm from each output to the sense node, and ota1_ac
-connects them there (xo1b.cms) rather than to vcm. That also holds the output common mode
-within 16 mV of vcm when the bench offsets copy b to 0.43 V differential, where the
+connects them there (xo1b.cms) rather than to vcm. That also held the output common mode of
+the single-stage cell within 16 mV of vcm when the bench offsets copy b to 0.43 V differential, where the
 pseudo-resistors alone let it rise by 180 mV.
 
 The startup bench drives clkgen from a 50 Ohm bench clock with 50 ps edges, and the
@@ -115,9 +252,11 @@ is the time after which every sample stays within 10 % of the step. Until commit
 startup bench ran that step itself after each ramp; it moved to ``cm_step``, which no row reads
 and ``signoff sim`` runs, because it was about a third of startup's CPU (``signoff sim`` at tt:
 bias_ratio and cm_error_mv equal to the digits printed without it). ``cm_step`` at tt gave 18.5 %,
-22.0 %, 87.5 ns and 25 ns on the circuit of this landing (``signoff sim``).
+22.0 %, 87.5 ns and 25 ns on the single-stage cells of commit 6f20b00 (``signoff sim``). The
+startup bench now holds the master integrator on ota_master as well, and cm_error_mv is the worst
+of the three cells.
 
-.. list-table:: Common-mode step of 10 mV after the 100 ns ramp, nominal, from the startup bench before the step moved to cm_step
+.. list-table:: Common-mode step of 10 mV after the 100 ns ramp, nominal, single-stage cells, from the startup bench before the step moved to cm_step
    :header-rows: 1
 
    * - Figure
@@ -146,7 +285,7 @@ bias_ratio and cm_error_mv equal to the digits printed without it). ``cm_step`` 
      - 12.5
      - 25
 
-Both loops settle without ringing. The overshoot of ota1 is mostly a slow tail that decays
+On the single-stage cells both loops settle without ringing. The overshoot of ota1 is mostly a slow tail that decays
 over about 20 periods. After the 10 us ramp the common mode is still settling from the late
 clock when the step comes, so the same figures read higher there (up to 64 % for ota1 and
 80 % for ota2 at ff_cold, settling in 112.5 and 100 ns), with no ringing in the samples.
@@ -154,23 +293,32 @@ clock when the step comes, so the same figures read higher there (up to 64 % for
 Known limits
 ------------
 
-ota1 does not reach the specification's 50 dB of DC gain at ss_hot (47.7 dB) or ss_cold
-(49.7 dB) with the summer load, and it loses gain with swing, most at ss_hot (38.9 dB at
-0.29 V and 33.0 dB at 0.43 V differential). The NMOS side of the output limits both. At ss_hot
-the fold sink and its cascode need about 0.36 V between them, while the low output sits at
-0.255 V at 0.29 V differential and 0.185 V at 0.43 V. With vcm at 0.4 V neither the fold voltage
-nor the cascode sizes can cure this, so the remedies lie outside the cell: a smaller summer
-load on x1, a larger R2, a lower k1 (C1 raised) that keeps x1 near 0.3 V differential, or a
-second gain stage in ota1.
+The two-stage cells are not stable in reset. After rc_tune's 5 ns supply ramp at ss_cold the
+common-mode loop drives the outputs of every held cell to vss, where the reset latch described
+under design failures holds them until the start-up acts about 30 ns later. The recovery from
+that point breaks into a differential excursion of up to about 240 mV with mismatch (reset_hold
+above), which rc_tune's slave carries into its measurement. Until that is cured the two-stage
+cells must not be taken into the modulator, and rc_tune's rows cannot be trusted on them.
+
+ugbw_mhz falls short of the 200 MHz aim at ss_hot (193 MHz) and ss_cold (186 MHz). It meets the
+150 MHz row. The Miller capacitor could shrink now that the master has its own cell, but the
+reset loop's margin (47 deg at ff_cold) would shrink with it.
+
+The common-mode loop of the two-stage ota1 overshot a 10 mV step by 43 % at tt and 90 % at
+ss_cold and settled to 10 % within 112.5 and 200 ns, against 18.6 % and 26.1 % for the
+single-stage cell (``signoff sim`` of the startup bench on the cells of commit f82ac20, when it
+still ran the step). cm_step was not run on the cells of this branch.
+
+The whole-modulator power with the two-stage cells was not run.
 
 The pseudo-resistors conduct more as an output falls below vcm, up to 7 nA at 0.15 V below
 at ff_cold, and the output switches sample a high output less well at ss. Both move the
-output common mode with the differential swing. With a 2.5 MHz input that swings the first
-integrator by up to 0.5 V differential, its output common mode rose by 10 mV at ss_cold and
-11 mV at ff_cold over its static value, in transient runs outside signoff.
+output common mode with the differential swing. On the single-stage cell, with a 2.5 MHz input
+that swung the first integrator by up to 0.5 V differential, the output common mode rose by
+10 mV at ss_cold and 11 mV at ff_cold over its static value, in transient runs outside signoff.
 
-Each output carries 1.94 pF of compensation plus its loads, and its branch carries 72.5 uA,
-so the slew rate is about 34 V/us. Output slopes steeper than that slew.
+ota_master carries 1.94 pF of compensation a side plus its loads, and its branch carries
+72.5 uA, so its slew rate is about 34 V/us.
 
 The start-up bench leaves both integrators integrating with their inputs at vcm. With
 mismatch their outputs drift to a rail within the 10 us ramp, so that bench is meant for
@@ -322,3 +470,43 @@ Two-stage cell with a start-up, rang and oscillated in reset
    through the reset switch, with the differential output checked over the whole hold at every
    corner.
 
+
+Two-stage cell latched by a fast supply ramp in reset
+   ``reset_hold`` now ramps the supply in 5 ns and reads the differential output over the whole
+   hold. On the cells of the entry above at ss_cold with mismatch sample 1 it read 236.8 mV in
+   rc_tune's slave, 62.2 mV in int1's ota1 and 26.7 mV in ota2, and 11.4 mV in the master on
+   ota_master (ngspice outside signoff on the deck that ``signoff sim`` wrote at ss_cold, with the
+   kit's mismatch libraries and seed 1, before the slave got its offset). Without mismatch the differential mode of a symmetric cell is not excited, which is
+   why the slave now carries a 2 mV input offset. ``reset_loop`` showed that the small-signal
+   loops in reset are stable (47 to 59 deg, common-mode path through the input pair 30 to 47 dB
+   below unity), so the cause lies in the large signal.
+
+   The nodes of the slave at ss_cold, nominal and with sample 1, show the sequence. The bias
+   wakes about 30 ns after the ramp, and the start-up kick leaves the outputs about 90 mV above
+   vcm and the sense node at 0.6 V. The common-mode loop then cuts the tail current and drives
+   the outputs through vcm to vss within 25 ns. The inputs follow through the reset switch, the
+   recycling halves of the input pair leave saturation and the cell latches as before. The sense
+   node follows the outputs only through the switched capacitors (CS to CC about 1 to 4, so about
+   five periods), so the start-up sees its reference side starve only about 30 ns later. It then
+   pulls gp and gn to near vss, and the cell leaves the latch asymmetrically (at 100 ns the folds
+   sat at 0.51 and 0.04 V). With sample 1 the slave then swung by up to 230 mV at about 60 MHz
+   until the pull at 130 ns. This is the oscillation that rc_tune's slave showed at ss_cold.
+
+   A start-up that senses the input common mode directly was tried and not taken. Two NMOS
+   detectors with sources at inp and inn drove a PMOS mirror that set st against a sink at vbn,
+   so st no longer waited for the sense node. With their gates at vpr they never acted, because
+   vpr settles over microseconds from its 20 nA. With their gates at vbnc, 0.6u/2u detectors and a
+   1:10 mirror, st set at an input common mode of 0.21 V (ss_cold) to 0.33 V (ss_hot) in a DC
+   sweep, and each detector drew 0.13 nA (ss_cold) to 60 nA (ss_hot) from its input at vcm.
+   0.3u/4u detectors brought ss_hot to 0.27 V and 24 nA. In a 160 ns cut of reset_hold at ss_cold, run in ngspice outside signoff, st rose
+   about 35 ns earlier, and once the cell was out of the latch the detectors held the input common
+   mode near 0.22 V. The first kick out of the latch was still differential, though: up to 188 mV
+   in the slave and 36 mV in ota1 with sample 1, and 56 mV in the slave without mismatch, with
+   a 1:4 mirror and msu1 and msu2 as drawn. With them softened to 2u/0.5u the slave read 181 mV without mismatch
+   and ota1_ac's operating point failed at ss_cold and ff_cold. The common mode was still 115 to
+   130 mV low at the end of the first held window, because the sense node kept pulling down.
+
+   The cell is therefore still not stable in reset. Its common-mode loop must not undershoot into
+   the latch after a fast ramp, for example through a sense node that follows the outputs within
+   a period or a loop with less overshoot, and reset_hold must pass at every corner and with
+   mismatch before rc_tune is run on it again.

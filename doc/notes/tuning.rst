@@ -1,7 +1,7 @@
 RC tuning
 =========
 
-The master replica (``spice/master.spice``) is an integrator made of ``master_rc``, ``ota1`` and
+The master replica (``spice/master.spice``) is an integrator made of ``master_rc``, ``ota_master`` and
 two ``cap_array_master``. ``master_rc`` holds R_m (three 10 kOhm rppd units a side, the same unit
 as ``rin``), the window and clear switches, the threshold divider and the master comparator.
 ``tune_sar`` (``rtl/tune_sar.sv``) runs the search and drives the shared code bus.
@@ -105,7 +105,7 @@ two samples, it is 0.3 to 2.1 % in fast mode and 1.0 to 1.8 % in slow mode, with
 in both modes, so one trim serves both. The spread comes from the samples as much as from the
 corners, and the trim lies 0.2 % below the mean. In some samples the master comparator also
 decided wrongly with the output up to 1.7 mV (0.65 %) from its threshold, whose cause is not yet
-traced. The trim must be measured again whenever ``ota1`` changes.
+traced. The trim must be measured again whenever ``ota_master`` changes.
 
 Codes
 -----

@@ -11,7 +11,7 @@ The clock and the references (vrefp 0.8 V, vrefn 0 V, vcm 0.4 V) come from the u
  DAC --------+  ota1, cap_array                 +- summer: c0 u + c1 x1 + c2 x2 - c v[n-1] -> 7 comparators -> SR
    ^                                            |  (capacitive direct path)          ladder taps ^          |
    +---------------- retimed code d6..d0 (falling edge) <-----------------------------------------------------+
- master: R_m = 3 R1, ota1, cap_array_master, comparator against (vrefp - vrefn)/3
+ master: R_m = 3 R1, ota_master, cap_array_master, comparator against (vrefp - vrefn)/3
          -> tune_sar (SystemVerilog, 4-bit search) -> code[3:0] -> code_decoder -> every cap_array
 ```
 
@@ -61,10 +61,13 @@ cost), and average 128 codes from done + 8. The DC searches found 6, 1, 1 and 12
 6, 1, 2 and 13 in slow mode at tt, ss_hot, ss_cold and ff_cold. rc_tune found 6, 1, 1 or 2 and 13
 in both modes.
 
-A two-stage ota1 (a common-source stage after the folded cascode, with Miller compensation) read
-74.4 to 82.7 dB over the corners in ota1_ac, but its common-mode loop latched with the outputs near
-vss while the arrays were in reset, so it is not in this landing (`doc/notes/ota.rst`, design
-failures).
+The results above are those of the single-stage cells of commit 02c5d81. In the present cells
+ota1 and ota2 are two-stage amplifiers (a common-source stage after the folded cascode, with
+Miller compensation and a start-up), and the master keeps the single-stage cell as ota_master.
+ota1 reads 74.4 to 82.7 dB over the corners in ota1_ac. After a 5 ns supply ramp, though, the
+common-mode loop of the two-stage cells drives the held outputs into the reset latch, and the
+recovery leaves a differential excursion of up to about 240 mV with mismatch (`reset_hold`), so
+these cells are not yet fit for the modulator (OTA notes, design failures).
 
 The first OTA's DC gain was read as 52.5 dB at ss_hot before `ota1_ac` carried the summer's load.
 The summer resets its x1 capacitors to vcm every period, which loads each OTA output with about
