@@ -224,12 +224,14 @@ These figures come from ``signoff sim signoff/scribetune.toml reset_hold --corne
 ss_cold,tt,ss_hot,ff_cold -j 2`` on commit ffc0401, whose cells are those of commit f82ac20.
 Every failure is rc_tune's slave with its 2 mV offset, while int1's ota1 and ota2 stay below
 0.001 mV without mismatch. The master on ota_master reads up to 16.6 mV, while it settles from
-the ramp. rc_tune's slave itself, at ss_cold with mismatch sample 1 (``signoff sim
-signoff/scribetune.toml rc_tune --corner ss_cold --samples 2 -j 1``, same commit), swung by up
-to 254 mV differential in fast mode from 90 ns while its array was held, and it was released at
-128 ns while still swinging (175 mV three nanoseconds before). The tuned errors still read
-+3.85 % in fast mode and +1.81 % in slow mode at code 2, inside the 5 % rows, because they are
-taken from the output slope after the step, so the rows alone do not show the failure.
+the ramp. rc_tune's slave itself (``signoff sim signoff/scribetune.toml rc_tune --corner ss_cold
+--samples 2 -j 1``, same commit) swung by up to 254 mV differential in fast mode from 90 ns
+while its array was held with mismatch sample 1, and by up to 238 mV with sample 2, and it was
+released at 128 ns while still swinging (175 mV three nanoseconds before, sample 1). The tuned
+errors still read +3.85 % (fast) and +1.81 % (slow) at code 2 with sample 1, and -3.31 % and
+-2.63 % at code 1 with sample 2, inside the 5 % rows, because they are taken from the output
+slope after the step. The rows alone therefore do not show the failure. The fast-mode errors
+miss the 3 % stretch row with both samples. rc_tune was not run at tt on these cells.
 
 The AC benches hold the switches static, so ota1_ac puts back what the switching does at DC.
 The summer resets its x1 tracking capacitors (17 units a side, 73 to 80 fF of input capacitance
@@ -309,7 +311,10 @@ ss_cold and settled to 10 % within 112.5 and 200 ns, against 18.6 % and 26.1 % f
 single-stage cell (``signoff sim`` of the startup bench on the cells of commit f82ac20, when it
 still ran the step). cm_step was not run on the cells of this branch.
 
-The whole-modulator power with the two-stage cells was not run.
+The whole-modulator power with the two-stage cells was not run. startup was started at every
+corner on these cells (``signoff sim signoff/scribetune.toml startup --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``), but only the 100 ns ramp at tt and ss_hot had finished when
+this was written: bias_ratio 1.02 and 1.01, cm_error_mv 7.8 and 1.5.
 
 The pseudo-resistors conduct more as an output falls below vcm, up to 7 nA at 0.15 V below
 at ff_cold, and the output switches sample a high output less well at ss. Both move the
