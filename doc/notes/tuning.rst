@@ -107,6 +107,12 @@ corners, and the trim lies 0.2 % below the mean. In some samples the master comp
 decided wrongly with the output up to 1.7 mV (0.65 %) from its threshold, whose cause is not yet
 traced. The trim must be measured again whenever ``ota_master`` changes.
 
+With the two-stage ota1 in the slaves, the rc_tune records at ss_cold with both samples read a
+loss of -2.7 and +1.0 % in fast mode and -1.0 and -0.5 % in slow mode at the last trial (OTA
+notes, reset loop, for the run). Both slaves swung by over 200 mV in their hold and were
+released while still swinging, so these records do not measure the loss, and the trim was left
+at 1.22 %. It must be taken again from all four corners once the slaves settle in reset.
+
 Codes
 -----
 
