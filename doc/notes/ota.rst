@@ -311,10 +311,10 @@ ss_cold and settled to 10 % within 112.5 and 200 ns, against 18.6 % and 26.1 % f
 single-stage cell (``signoff sim`` of the startup bench on the cells of commit f82ac20, when it
 still ran the step). cm_step was not run on the cells of this branch.
 
-The whole-modulator power with the two-stage cells was not run. startup was started at every
-corner on these cells (``signoff sim signoff/scribetune.toml startup --corner
-tt,ss_hot,ss_cold,ff_cold -j 2``), but only the 100 ns ramp at tt and ss_hot had finished when
-this was written: bias_ratio 1.02 and 1.01, cm_error_mv 7.8 and 1.5.
+The whole-modulator power with the two-stage cells was not run. startup on these cells, with
+the master integrator on ota_master (``signoff sim signoff/scribetune.toml startup --corner
+tt,ss_hot,ss_cold,ff_cold -j 2`` on the cells of commit ffc0401), met both rows: bias_ratio 0.65
+(ss_cold) to 1.08 (ff_cold) and cm_error_mv at most 9.4 (ff_cold), over both ramps.
 
 The pseudo-resistors conduct more as an output falls below vcm, up to 7 nA at 0.15 V below
 at ff_cold, and the output switches sample a high output less well at ss. Both move the
