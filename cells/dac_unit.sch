@@ -112,14 +112,33 @@ C {lab_pin.sym} 680 450 0 1 {name=l69 lab=nn}
 C {lab_pin.sym} 640 480 0 0 {name=l70 lab=gn}
 C {lab_pin.sym} 680 510 0 1 {name=l71 lab=vrefn}
 C {lab_pin.sym} 680 480 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/rppd.sym} 880 480 0 0 {name=R1 w=1.4u l=380u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 450 0 1 {name=l73 lab=np}
-C {lab_pin.sym} 880 510 0 1 {name=l74 lab=outp}
-T {70 kohm unit, 0.075 % sigma} 820 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 480 0 0 {name=R2 w=1.4u l=380u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 450 0 1 {name=l75 lab=nn}
-C {lab_pin.sym} 1100 510 0 1 {name=l76 lab=outn}
-T {70 kohm unit, 0.075 % sigma} 1040 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=RP1 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 690 0 1 {name=l101 lab=np}
+C {lab_pin.sym} 0 750 0 1 {name=l102 lab=rp1}
+C {sg13g2_pr/rppd.sym} 220 720 0 0 {name=RP2 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 690 0 1 {name=l103 lab=rp1}
+C {lab_pin.sym} 220 750 0 1 {name=l104 lab=rp2}
+C {sg13g2_pr/rppd.sym} 440 720 0 0 {name=RP3 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 690 0 1 {name=l105 lab=rp2}
+C {lab_pin.sym} 440 750 0 1 {name=l106 lab=rp3}
+C {sg13g2_pr/rppd.sym} 660 720 0 0 {name=RP4 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 690 0 1 {name=l107 lab=rp3}
+C {lab_pin.sym} 660 750 0 1 {name=l108 lab=outp}
+T {70 kohm unit in four pieces of 94.8 um, 0.8 um shorter in all for the three extra pairs of heads. 0.075 % sigma} -60 780 0 0 0.15 0.15 {}
+T {the kit lumps each piece's body capacitance at its ends, so the pieces give the current its distributed delay} -60 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 720 0 0 {name=RN1 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 690 0 1 {name=l121 lab=nn}
+C {lab_pin.sym} 1100 750 0 1 {name=l122 lab=rn1}
+C {sg13g2_pr/rppd.sym} 1320 720 0 0 {name=RN2 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 690 0 1 {name=l123 lab=rn1}
+C {lab_pin.sym} 1320 750 0 1 {name=l124 lab=rn2}
+C {sg13g2_pr/rppd.sym} 1540 720 0 0 {name=RN3 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1540 690 0 1 {name=l125 lab=rn2}
+C {lab_pin.sym} 1540 750 0 1 {name=l126 lab=rn3}
+C {sg13g2_pr/rppd.sym} 1760 720 0 0 {name=RN4 w=1.4u l=94.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 690 0 1 {name=l127 lab=rn3}
+C {lab_pin.sym} 1760 750 0 1 {name=l128 lab=outn}
+T {70 kohm unit, as the p side} 1040 780 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1320 480 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1320 450 0 1 {name=l77 lab=q}
 C {lab_pin.sym} 1320 510 0 1 {name=l78 lab=vss}
