@@ -57,14 +57,14 @@ ix2h xhold.ax2n 0 {itrack}
 
 * master window: m_int held high opens the window at the second rising edge and keeps it open;
 * the virtual grounds are held at vcm, so r_m carries its own current beside the test current
-xwindow vgpw vgnw vcm vcm rstw vrefp vrefn vcm clk 0 vdd 0 cmpw vdd vdd 0 master_rc
+xwindow vgpw vgnw vcm vcm rstw vrefp vrefn vcm clk 0 vdd 0 cmpw vdd vdd 0 vdd 0 master_rc
 vgpw vgpw 0 pwl(0 0 1n {vcm})
 vgnw vgnw 0 pwl(0 0 1n {vcm})
 iwp xwindow.farp 0 {iwindow}
 iwn 0 xwindow.farn {iwindow}
 
 * master clamp: m_int low, far ends at vcm
-xclamp vgpc vgnc vcm vcm rstc vrefp vrefn vcm clk 0 0 0 cmpc vdd vdd 0 master_rc
+xclamp vgpc vgnc vcm vcm rstc vrefp vrefn vcm clk 0 0 0 cmpc vdd vdd 0 vdd 0 master_rc
 vgpc vgpc 0 pwl(0 0 1n {vcm})
 vgnc vgnc 0 pwl(0 0 1n {vcm})
 icp xclamp.farp 0 {iwindow}
