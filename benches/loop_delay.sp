@@ -10,6 +10,10 @@ loop delay from the sampling edge to the dac current in int1, both modes at 45, 
 * the whole-modulator decks' tolerances: at reltol 1e-4 and without klu a fast period cost 40 s
 .option reltol=2e-3 vntol=1e-5 abstol=1e-10 klu
 
+* a 1 TOhm shunt on every node: without it ff_cold stopped with "timestep too small" at vrefp,
+* 1.4 ns after a rising edge in slow mode
+.option rshunt=1e12
+
 * supplies ramp from zero, since the operating point of the latches does not converge at ss_cold
 vsup vdd 0 pwl(0 0 1n {vdd})
 vrefp_src vrefp_s 0 pwl(0 0 1n {vrefp})
@@ -125,11 +129,12 @@ let start = 2e-9
 let big = 0.3
 let small = 3e-3
 
-* summer calibration in fast mode at duty 50, taken for both modes: y at the strobe = gain * v + direct * (previous code - 3.5) + y0,
+* summer calibration in each mode at duty 50: y at the strobe = gain * v + direct * (previous code - 3.5) + y0,
 * so that the small-overdrive cycles can put y exactly 3 mV either side of comparator 3's threshold
-* (zero). Decisions: 7, then 0 drive after 7, 0, then 0 drive after 0, then +-20 mV. Three
-* decisions of 7, 0 and 7 come first, since the first decisions after the supply ramp came out
-* wrong at tt and ss_hot.
+* (zero). With the fast-mode calibration alone, slow mode at ff_cold decided on the wrong side.
+* Decisions: 7, then 0 drive after 7, 0, then 0 drive after 0, then +-20 mV. Three decisions of
+* 7, 0 and 7 come first, since the first decisions after the supply ramp came out wrong at tt
+* and ss_hot.
 let calibration = vector(8) * 0
 let calibration[0] = big
 let calibration[1] = -big
@@ -164,7 +169,7 @@ while run lt 6
   alterparam fast = $&isfast
 
 * calibration
-  if run eq 0
+  if run eq 0 or run eq 3
     alterparam duty = 0.5
     let k = 0
     while k lt 15
