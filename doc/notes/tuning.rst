@@ -2,8 +2,9 @@ RC tuning
 =========
 
 The master replica (``spice/master.spice``) is an integrator made of ``master_rc``, ``ota1`` and
-two ``cap_array_master``. ``master_rc`` holds R_m (three 10 kOhm rppd units a side, the same unit
-as ``rin``), the window and clear switches, the threshold divider and the master comparator.
+two ``cap_array_master``. ``master_rc`` holds R_m (three 10 kOhm rppd units a side, each drawn in
+the four pieces of ``rin``), the window and clear switches, the threshold divider with a trim tap
+for each mode, and the master comparator.
 ``tune_sar`` (``rtl/tune_sar.sv``) runs the search and drives the shared code bus.
 
 Ports
@@ -21,6 +22,7 @@ m_reset, m_int     from ``tune_sar``, taken on the falling edge
 m_cmp              from ``tune_sar``, comparator strobe
 cmp                decision: 1 when the output rose by more than V_t
 vbp                PMOS bias gate for the comparator preamplifier
+fast, slow         tap select, from the decoder's fixed-unit gate lines tsf and gsf
 vdd, vss           supply
 =================  ====================================================================
 
@@ -96,16 +98,100 @@ shorted to its gates during the storage, and a PMOS-input latch follows it.
 Threshold divider
 -----------------
 
-The tap is (vrefp - vrefn)/3 less 1.22 %, set by the 2.6 um rppd segment above it. The master
-loses charge against the slaves because the OTA's virtual grounds move by the integrated current
-over gm and because the window switches add about 60 Ohm to R_m. The loss is taken from the
-rc_tune records as the master's output rise at a trial against the rise that the slave's measured
-RC product predicts at the same code. At the last trial of the search, over the four corners and
-two samples, it is 0.3 to 2.1 % in fast mode and 1.0 to 1.8 % in slow mode, with a mean of 1.4 %
-in both modes, so one trim serves both. The spread comes from the samples as much as from the
-corners, and the trim lies 0.2 % below the mean. In some samples the master comparator also
-decided wrongly with the output up to 1.7 mV (0.65 %) from its threshold, whose cause is not yet
-traced. The trim must be measured again whenever ``ota1`` changes.
+The divider has one tap for each mode, and the mode's tap drives the threshold plates through an
+NMOS switch gated by the decoder's fixed-unit line of that mode. The fast-mode tap is 0.27 % below
+(vrefp - vrefn)/3 and the slow-mode tap 1.09 % below it, set by a 1.64 um segment (2 um wide)
+above the fast tap and a 1 um segment (4 um wide, for the 0.5 um minimum length) between the two.
+An operating point of the divider alone at res_typ, res_wcs and res_bcs puts the fast tap within
+0.01 % and the slow tap within 0.02 % of its setting.
+
+The master loses charge against the slaves because the OTA's virtual grounds move by the
+integrated current over gm and because the window switches add about 60 Ohm to R_m. The loss is
+taken from the rc_tune records by ``benches/master_trials.py``: the master's output rise at a
+trial, from the rising edge that opens the window to the strobe, against the rise that the
+slave's measured R1·C1 predicts on the master's array at the trial's code. Each tap lowers the
+threshold by the mean loss at the last trial of the search in its mode.
+
+The loss below was measured on the resistors in pieces with the earlier single tap, 1.22 % below
+(vrefp - vrefn)/3, by ``signoff sim signoff/scribetune.toml rc_tune --corner
+tt,ss_hot,ss_cold,ff_cold -j 3`` at commit 2d0ed9d. The ff_cold runs were stopped before their
+searches ended, to leave the machine to the runs on the new taps, so the taps rest on tt, ss_hot
+and ss_cold, and ff_cold's loss comes from the runs on the new taps (below).
+
+=============  ======================  ======================  ===========================
+Run            Fast: code, loss (%)    Slow: code, loss (%)    Tuned error, fast and slow
+=============  ======================  ======================  ===========================
+tt, s1         5, +1.88                7, +1.47                -2.74 and +0.18 %
+tt, s2         7, +1.05                7, +0.68                +0.89 and +3.87 %
+ss_hot, s1     1, +1.01                1, +1.71                +2.29 and +0.30 %
+ss_hot, s2     1, +0.67                1, +0.96                +1.92 and +0.23 %
+ss_cold, s1    1, -0.95                3, +1.22                +0.90 and +2.28 %
+ss_cold, s2    3, -2.04                3, +0.50                +5.75 and +2.29 %
+mean           +0.27                   +1.09
+=============  ======================  ======================  ===========================
+
+The code is that of the last trial. The fast-mode loss is +0.7 to +1.9 % at tt and ss_hot but
+-1.0 and -2.0 % at ss_cold, where the single instances gave -0.45 and -0.54 % (the records of the
+CI run of commit 02c5d81, read the same way). The slow-mode loss stays between +0.5 and +1.7 %.
+The two means differ by more than a tap's setting error, so each mode has its own tap. With the
+single tap, fast mode at ss_cold, sample 2, ended on code 2 at +5.75 %, outside the 5 % limit,
+after a wrong decision at code 2 (below and design failures). The taps must be measured again
+whenever ``ota1`` or R_m changes.
+
+Results on the taps of each mode
+--------------------------------
+
+The figures below are from ``signoff sim signoff/scribetune.toml rc_tune --corner
+tt,ss_hot,ss_cold,ff_cold -j 3 --out build/signoff/rc_tune_trim`` on the circuit of commit 5b159a9,
+and the loss is read from the same records by ``master_trials.py``. The mismatch draws follow the
+instance list, so a sample of this run is not the draw of the same number in the run above.
+
+=============  ==========================  ==========================  =======================
+Run            Fast: code, R1·C1 error     Slow: code, R1·C1 error     Last-trial loss (%),
+                                                                       fast and slow
+=============  ==========================  ==========================  =======================
+tt, s1         6, +0.97 %                  7, +3.88 %                  +0.97 and +0.83
+tt, s2         5, -2.79 %                  6, +0.16 %                  +1.32 and +0.87
+ss_hot, s1     1, +2.29 %                  1, +0.30 %                  +0.17 and +1.00
+ss_hot, s2     0, -2.60 %                  1, +0.23 %                  +0.87 and +1.11
+ss_cold, s1    2, +5.42 %                  2, +2.28 %                  -1.95 and +0.58
+ss_cold, s2    1, +1.29 %                  2, +2.29 %                  -1.63 and +0.75
+ff_cold, s1    13, +2.43 %                 13, +1.82 %                 +0.90 and +0.71
+ff_cold, s2    12, -0.64 %                 12, -1.17 %                 +1.07 and +0.75
+=============  ==========================  ==========================  =======================
+
+``rc_tuned_slow`` is met at every corner and sample (worst +3.88 %, tt, sample 1).
+``rc_tuned_fast`` is not met: fast mode at ss_cold, sample 1, ended on code 2 at +5.42 %. The
+comparator returned 1 at the code-2 trial with the rise 2.68 mV below the fast tap, and the
+search would otherwise have ended on code 1, about +0.9 %. The 3 % stretch is missed in both
+modes (+5.42 % and +3.88 %), and in each case a wrong decision added the code. At the nominal code
+the RC product is -19.1 to +25.4 %.
+
+ff_cold's loss, not used for the taps, is +0.90 and +1.07 % in fast mode and +0.71 and +0.75 %
+in slow mode. Over the eight runs the fast-mode mean is +0.22 %, 0.05 % below the fast tap. The
+slow-mode loss is +0.58 to +1.11 % (+0.50 to +1.71 % in the run above), with a mean of +0.83 %,
+0.26 % below the slow tap. One tap for fast mode leaves ss_cold about 2 % below its own loss, so
+its errors sit in the upper half of the code step (+1.3 to +5.4 %), where a wrong decision
+reaches past the limit.
+
+Comparator decisions near the threshold
+---------------------------------------
+
+The master comparator sometimes decides against the tap with the output a few millivolts from it,
+and the search then ends one code away. On the taps of each mode this happened at ss_cold,
+sample 1, in fast mode (1 with the rise 2.68 mV below the tap, +5.42 %), at tt, sample 1, in
+slow mode (1 at 4.57 mV below, +3.88 %) and at ff_cold, sample 1, in fast mode (1 at 4.09 mV
+below, +2.43 %). The run on the single tap had three such decisions, up to 3.79 mV from the tap.
+
+``master_trials.py`` prints, for each run and mode, the interval in which the comparator's own
+threshold must lie to give every decision of the search. In all 14 runs the intervals of the two
+modes overlap, so one threshold for the run fits every decision. It lies between -7.4 and
+-4.1 mV from the tap at ff_cold, sample 1, and between +0.1 and +3.6 mV at ff_cold, sample 2. The
+cause is not traced. An offset that is fixed within a run, changes between mismatch samples and
+is shared by both modes points to the latch, whose own offset the storage does not hold, as in
+the quantizer's comparator. A comparator bench with mismatch would show it. The tap voltage that
+``master_trials.py`` uses is the divider's at the corner without mismatch, which leaves out a few
+tenths of a millivolt.
 
 Codes
 -----
@@ -209,6 +295,14 @@ Trim set for an old loss
    +0.5 to +4.1 % (code 2 at ss_cold in sample 1), and about 1.4 % above the slow-mode errors at
    the same code (-2.2 to +2.3 %). Both rows are met, but the fast mode still sits high at the
    slaves, so the difference between the modes is not yet explained.
+
+One tap on the resistors in pieces
+   With R_m, R1 and the DAC units drawn in pieces and the tap left 1.22 % low for both modes,
+   fast mode at ss_cold, sample 2, ended on code 2 at +5.75 %. The pieces had moved the
+   fast-mode loss at ss_cold from about -0.5 % to -1.0 and -2.0 %, so the tap sat about 2.7 % too
+   low there, and a wrong decision at code 2, 0.72 mV below the tap, added the code. Why the
+   pieces move ss_cold's fast-mode loss is not traced. Each mode now has its own tap at its mean
+   loss.
 
 Legal code 0 taken as a failure
    The search treated a result of 0 like a result of 15 and retried it, although code 0 is the

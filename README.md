@@ -31,15 +31,19 @@ Every figure below comes from ngspice on the schematic netlists (no layout yet).
 pending is listed in `signoff/pending` with its reason.
 
 Figures marked CI come from `signoff run signoff/scribetune.toml` inside the clean-clone
-`.ci/run` of commit 02c5d81 on this machine, the circuit and row benches of this landing, each the
-worst over the corners and samples that its row names.
+`.ci/run` of commit 02c5d81 on this machine, each the worst over the corners and samples that its
+row names. That circuit had every long resistor as one rppd instance and one master trim tap. The
+long resistors are now drawn in series pieces, with a trim tap for each mode, and the four tuning
+rows marked sim come from `signoff sim signoff/scribetune.toml rc_tune --corner
+tt,ss_hot,ss_cold,ff_cold -j 3` on that circuit (commit 5b159a9, tuning notes, results on the
+taps of each mode). The other rows have not been run again on the pieces.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| RC product after tuning, fast mode | within 5 % | +4.14 % | ss_cold, sample 1 | met (CI, schematic) |
-| RC product after tuning, slow mode | within 5 % | +2.27 % | ss_cold, sample 1 | met (CI, schematic) |
-| RC product at the nominal code, fast and slow (reported) | none | -19.3 to +25.3 % | ff_cold to ss_hot | reported (CI, schematic) |
-| RC product after tuning within 3 %, fast and slow (stretch) | within 3 % | +4.14 and +2.27 % | ss_cold, sample 1 | fast missed, slow met (CI, schematic) |
+| RC product after tuning, fast mode | within 5 % | +5.42 % | ss_cold, sample 1 | pending: one wrong decision of the master comparator (sim, schematic) |
+| RC product after tuning, slow mode | within 5 % | +3.88 % | tt, sample 1 | met (sim, schematic) |
+| RC product at the nominal code, fast and slow (reported) | none | -19.1 to +25.4 % | ff_cold to ss_hot | reported (sim, schematic) |
+| RC product after tuning within 3 %, fast and slow (stretch) | within 3 % | +5.42 and +3.88 % | ss_cold and tt, sample 1 | missed (sim, schematic) |
 | First OTA unity-gain bandwidth, with its integrator load | at least 150 MHz | 155.1 MHz | ss_cold | met (CI, schematic) |
 | First OTA DC gain, with the summer's load | at least 50 dB | 47.7 dB | ss_hot | pending: missed at ss_hot and ss_cold (49.7 dB) |
 | First OTA phase margin | at least 55 deg | 83.4 deg | ff_cold | met (CI, schematic) |
@@ -58,8 +62,8 @@ worst over the corners and samples that its row names.
 
 The whole-modulator decks run the search at trtol 1 and the loop from done at trtol 7 (Simulation
 cost), and average 128 codes from done + 8. The DC searches found 6, 1, 1 and 12 in fast mode and
-6, 1, 2 and 13 in slow mode at tt, ss_hot, ss_cold and ff_cold. rc_tune found 6, 1, 1 or 2 and 13
-in both modes.
+6, 1, 2 and 13 in slow mode at tt, ss_hot, ss_cold and ff_cold. rc_tune on the pieces found 5 or
+6, 0 or 1, 1 or 2 and 12 or 13 in fast mode and 6 or 7, 1, 2 and 12 or 13 in slow mode.
 
 A two-stage ota1 (a common-source stage after the folded cascode, with Miller compensation) read
 74.4 to 82.7 dB over the corners in ota1_ac, but its common-mode loop latched with the outputs near
@@ -102,7 +106,7 @@ Block figures outside the rows, on the schematic:
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
 | `rc_tune_loaded` (rc_tune with the slave loaded like int1) | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
 | `ota1_ac`, `ota2_ac`, `master_ac` at the crossed corners | four crossings | the figures of `doc/notes/corners.rst` | `make crossings` |
-| `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns; 1.17 ns with the units in four pieces (commit d1d9c5d, not in these cells) | `signoff sim` |
+| `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 1.17 ns with the unit in four pieces as in these cells (commit d1d9c5d), 0.57 ns as one instance | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
 | `dc_slow_duty45` | tt | code 6, done at 2,501 ns, mean error 0.00 % FS, 1,538 CPU-s | the deck that `signoff sim` wrote at commit 874f48f, run to its end in ngspice after its `signoff sim` run timed out at low priority beside the sign-off run |
