@@ -175,7 +175,8 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
      - The loop delay spans more than one set of coefficients can hold (0.52 to 0.68 T in fast
        mode with 45 to 55 % duty).
      - high
-     - Open: long resistors split into pieces and coefficients set by the mode pin.
+     - Open: long resistors split into pieces (in the cells, with the master trim measured on them)
+       and coefficients set by the mode pin.
      - ``dc_slow_duty45`` at tt, run to its end outside signoff: code 6, 0.00 % FS; ``make loop``
        at each mode's range is not run
    * - 5
@@ -240,10 +241,13 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
        measures the delay from the sampling edge to the DAC current in int1's virtual grounds,
        which ota1 holds. On the resistors drawn in pieces it gave 0.547 to 0.684 T in fast mode
        and 0.456 to 0.583 T in slow mode over 45 to 55 % duty, and R2's delay 2.8 to 3.6 ns, at
-       tt, ss_hot and ss_cold. The pieces moved the master's reading and are not in the cells
-       until the trim is measured on them, ff_cold stops in ``loop_delay``, and the summer has
-       no mode-set weights. Open.
-     - ``loop_delay`` with ``signoff sim`` at commit ed1b1ca; ``make loop`` with those ranges:
+       tt, ss_hot and ss_cold. The pieces are in the cells, and the master's trim was measured
+       again on them and set for each mode (tuning notes), but one wrong decision of the master
+       comparator leaves fast mode at +5.42 % at ss_cold. ``loop_delay`` now runs at ff_cold
+       (0.525 to 0.623 T in fast mode), and the summer has no mode-set weights. Open.
+     - ``loop_delay`` with ``signoff sim`` at commit ed1b1ca, and at ff_cold at commit bf50586;
+       rc_tune with ``signoff sim`` at every corner with both samples on the circuit of commit
+       5b159a9 (tuning notes); ``make loop`` with the ranges of ed1b1ca:
        the present weights keep 0.83 to 0.85 FS in fast mode and 0.79 to 0.80 FS in slow mode
        (loop notes)
    * - C3

@@ -28,12 +28,9 @@ Resistors in pieces
 
 The kit's rppd model lumps the body capacitance of an instance at its two ends, so a single
 instance between two stiff nodes (a reference and a virtual ground) shows almost none of its
-distributed delay, which is about RC/6 for the current into the far end. The long resistors were
-therefore drawn as series rppd pieces, each its own instance (commit d1d9c5d). They are not in
-the cells of this landing: with R_m in pieces, the master's output at the strobe read about
-3.6 mV (1.4 %) lower at ss_cold (rc_tune sample 1, ``signoff sim`` at commit a0d1800), which
-moved the search's code, and the trim was not measured again on them (design failures below).
-The loop delay figures below come from the cells in pieces. A ladder of N pieces gives
+distributed delay, which is about RC/6 for the current into the far end. The long resistors are
+therefore drawn as series rppd pieces, each its own instance. The master's trim was measured
+again on them (tuning notes, threshold divider). A ladder of N pieces gives
 (1 - 1/N^2) of the distributed delay, 94 % at four pieces and 98 % at eight. Four pieces miss
 about 0.04 ns of a DAC unit's 0.67 ns (0.003 T in fast mode), so the fourteen DAC resistors get
 four. R2's delay is a quarter period in fast mode, and four pieces would miss 0.19 ns of it
@@ -89,22 +86,24 @@ same deck on a second int2 (rin2, ota2 and ``cap_array_small``): the centroid of
 into ota2's virtual grounds less the centroid of a 20 mV x1 step at rin2's input.
 
 Figures from ``signoff sim signoff/scribetune.toml loop_delay --corner C`` (C = tt, ss_hot,
-ss_cold) at commit ed1b1ca, before the comb of time points was added, with the small overdrive
-and in periods. ff_cold did not finish (design failures below).
+ss_cold) at commit ed1b1ca, before the comb of time points was added, and at ff_cold from
+``signoff sim signoff/scribetune.toml loop_delay --corner ff_cold -j 1`` at commit bf50586, with
+the comb, a calibration in each mode and the 1 TOhm shunt (design failures below). All are with
+the small overdrive and in periods.
 
-======================  ==============  ==============  ==============
-Mode, duty              tt              ss_hot          ss_cold
-======================  ==============  ==============  ==============
-fast, 45 %              0.547 (0.541)   0.583 (0.569)   0.584 (0.571)
-fast, 50 %              0.597 (0.591)   0.633 (0.619)   0.632 (0.621)
-fast, 55 %              0.647 (0.641)   0.684 (0.669)   0.682 (0.671)
-slow, 45 %              0.456 (0.472)   0.475 (0.480)   0.483 (0.480)
-slow, 50 %              0.505 (0.522)   0.525 (0.530)   0.533 (0.530)
-slow, 55 %              0.553 (0.572)   0.574 (0.580)   0.583 (0.580)
-fast, 50 %, large       0.583 (0.589)   0.629 (0.619)   0.619 (0.619)
-slow, 50 %, large       0.475 (0.521)   0.514 (0.529)   0.519 (0.530)
-r2_delay_ns             2.77 (2.82)     3.63 (3.22)     3.31 (3.07)
-======================  ==============  ==============  ==============
+======================  ==============  ==============  ==============  ==============
+Mode, duty              tt              ss_hot          ss_cold         ff_cold
+======================  ==============  ==============  ==============  ==============
+fast, 45 %              0.547 (0.541)   0.583 (0.569)   0.584 (0.571)   0.525 (0.522)
+fast, 50 %              0.597 (0.591)   0.633 (0.619)   0.632 (0.621)   0.575 (0.572)
+fast, 55 %              0.647 (0.641)   0.684 (0.669)   0.682 (0.671)   0.623 (0.621)
+slow, 45 %              0.456 (0.472)   0.475 (0.480)   0.483 (0.480)   0.453 (0.468)
+slow, 50 %              0.505 (0.522)   0.525 (0.530)   0.533 (0.530)   0.502 (0.518)
+slow, 55 %              0.553 (0.572)   0.574 (0.580)   0.583 (0.580)   0.550 (0.568)
+fast, 50 %, large       0.583 (0.589)   0.629 (0.619)   0.619 (0.619)   0.548 (0.569)
+slow, 50 %, large       0.475 (0.521)   0.514 (0.529)   0.519 (0.530)   0.467 (0.517)
+r2_delay_ns             2.77 (2.82)     3.63 (3.22)     3.31 (3.07)     3.49 (2.91)
+======================  ==============  ==============  ==============  ==============
 
 The 50 % crossing is in parentheses. The rows marked large are the steps between codes 0 and 7
 at 50 % duty, with at least 255 mV at comparator 3. The small overdrive came out at 2.8 to 3.0 mV.
@@ -114,8 +113,11 @@ mode against a large one. In slow mode the centroid falls up to 0.8 ns before th
 for one unit and 2.3 ns for seven at tt, where fast mode has them within 0.2 ns: the current
 after a slow-mode step is not flat over the 30 ns to the end of the window, and the cause is not
 traced. R2's delay is 2.8 ns at tt and up to 3.6 ns at ss_hot, 0.22 to 0.29 T in fast mode.
-The measured ranges are 0.547 to 0.684 T in fast mode and 0.456 to 0.583 T in slow mode, and
-they are the defaults of ``scribetune/loop.py``.
+The measured ranges at tt, ss_hot and ss_cold are 0.547 to 0.684 T in fast mode and 0.456 to
+0.583 T in slow mode, and they are the defaults of ``scribetune/loop.py``. ff_cold lowers the
+fast range's low end to 0.525 T and the slow range's to 0.453 T, which the script's defaults do
+not yet carry. At ff_cold the small overdrive came out at 2.6 to 2.7 mV and R2's centroid delay
+at 3.49 ns, above tt's 2.77 ns, which is not explained.
 
 Figures
 -------
@@ -178,8 +180,7 @@ and the fast mode's own design, which raises c1 and c2 by 1/k1 and designs for 0
 64.4 dB. In slow mode the own design reads 1.2 dB below the present weights in the middle of
 the range. Its choice rests on the SQNR at 0.5 FS at the worse end of the range, which the script
 does not print, so the slow-mode design is not shown to be better than the present weights.
-The ranges leave out ff_cold, whose delays should lie below tt's, so the fast range's low end
-may reach lower.
+The ranges leave out ff_cold, whose delays lie below tt's (0.525 T at the fast range's low end).
 
 The summer has one weight set, so the own designs are not built. Taking them needs weights
 set by the mode pin.
@@ -216,16 +217,15 @@ Timestep too small at ff_cold
    every 0.25 ns from 1.25 to 4 ns after each edge. With the comb, ff_cold passed the three
    fast-mode runs and slow mode at 45 %, then decided 3 where 4 was set with 3 mV of overdrive
    in slow mode at 50 % (the calibration is made in fast mode), and stopped again with
-   "timestep too small" 1.4 ns after the last edge of that run, inside the comb's window.
-   ff_cold has no figures yet.
+   "timestep too small" at node vrefp 1.4 ns after the last edge of that run, inside the comb's
+   window. The bench now calibrates the summer in slow mode as well (the slow-mode gain read
+   0.601 against 0.573 in fast mode at ff_cold) and carries ``rshunt`` of 1 TOhm on every node.
+   With both, ff_cold ran through every run. Which of the two removed the stop is not known.
 
-Pieces not taken
-   The pieces moved the master's reading at the strobe by about -3.6 mV at ss_cold (260.0 mV
-   against 263.6 mV on the code-2 trial of sample 1, against a threshold of about 263.4 mV), so
-   the search ended one code lower there and at tt sample 1. The likely cause, not traced, is
-   the body capacitance of R_m's pieces, whose charge the window's switching does not return as
-   it does for the two lumped ends. The trim tap in master_rc was set for the lumped R_m, and it must be measured
-   again with the pieces before they go into the cells. The same rc_tune runs had the two-stage
-   ota1 in the slave, whose tuned errors are not usable (OTA notes), so the pieces' effect on the
-   rows was not measured.
-
+Pieces on the old trim
+   The pieces first moved the master's reading at the strobe by about -3.6 mV at ss_cold (260.0 mV
+   against 263.6 mV on the code-2 trial of sample 1), so the search ended one code lower there and
+   at tt sample 1. Those runs had the two-stage ota1, so the pieces were taken out of the cells
+   until the trim was measured on them. On the single-stage ota1 the loss was measured again with
+   the pieces in the cells, and each mode now has its own trim tap (tuning notes, threshold
+   divider).
