@@ -165,11 +165,12 @@ after the strobe, 1.6 ns (ff_cold) to 2.7 ns (ss_cold) after the rising edge, an
 closed 1.4 ns and 2.4 ns before that, so it acts as a falling-edge flop. The switch resistance at
 ss_cold is 264 Ohm (PMOS) and 186 Ohm (NMOS).
 
-The current into ``outp`` reaches its 50 % point 0.57 ns after the falling clock edge at tt and
-0.88 ns at ss_cold (table below, from a separate deck; ``dac_mismatch`` prints 0.57 ns at tt).
-The kit's rppd model puts the body capacitance at the two ends of the resistor, so this delay
-leaves out the distributed delay of the unit. With the unit drawn as four series pieces (commit
-d1d9c5d, not in these cells) ``dac_mismatch`` gave 1.17 ns at tt (``signoff sim``).
+With the unit resistor as one rppd instance, the current into ``outp`` reaches its 50 % point
+0.57 ns after the falling clock edge at tt and 0.88 ns at ss_cold (table below, from a separate
+deck; ``dac_mismatch`` printed 0.57 ns at tt). The kit's rppd model puts the body capacitance at
+the two ends of an instance, so one instance leaves out the distributed delay of the unit. The
+unit is therefore drawn as four series pieces, and on them ``dac_mismatch`` gave 1.17 ns at tt
+(``signoff sim`` at commit d1d9c5d, whose pieces are those of the present cell).
 
 =============  =========  =========  =========
 Edge (ps)      tt         ss_cold    ff_cold
