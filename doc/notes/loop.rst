@@ -85,39 +85,43 @@ stops with an error when a decision is not the intended code. R2's delay is meas
 same deck on a second int2 (rin2, ota2 and ``cap_array_small``): the centroid of the current
 into ota2's virtual grounds less the centroid of a 20 mV x1 step at rin2's input.
 
-Figures from ``signoff sim signoff/scribetune.toml loop_delay --corner C`` (C = tt, ss_hot,
-ss_cold) at commit ed1b1ca, before the comb of time points was added, and at ff_cold from
-``signoff sim signoff/scribetune.toml loop_delay --corner ff_cold -j 1`` at commit bf50586, with
-the comb, a calibration in each mode and the 1 TOhm shunt (design failures below). All are with
-the small overdrive and in periods.
+Figures from ``signoff sim signoff/scribetune.toml loop_delay --corner tt,ss_hot,ss_cold -j 3``
+and ``signoff sim signoff/scribetune.toml loop_delay --corner ff_cold -j 1`` at commit bf50586,
+with the comb, a calibration in each mode and the 1 TOhm shunt (design failures below), on the
+resistors in pieces of the cells. All are with the small overdrive and in periods.
 
 ======================  ==============  ==============  ==============  ==============
 Mode, duty              tt              ss_hot          ss_cold         ff_cold
 ======================  ==============  ==============  ==============  ==============
-fast, 45 %              0.547 (0.541)   0.583 (0.569)   0.584 (0.571)   0.525 (0.522)
-fast, 50 %              0.597 (0.591)   0.633 (0.619)   0.632 (0.621)   0.575 (0.572)
-fast, 55 %              0.647 (0.641)   0.684 (0.669)   0.682 (0.671)   0.623 (0.621)
-slow, 45 %              0.456 (0.472)   0.475 (0.480)   0.483 (0.480)   0.453 (0.468)
-slow, 50 %              0.505 (0.522)   0.525 (0.530)   0.533 (0.530)   0.502 (0.518)
-slow, 55 %              0.553 (0.572)   0.574 (0.580)   0.583 (0.580)   0.550 (0.568)
-fast, 50 %, large       0.583 (0.589)   0.629 (0.619)   0.619 (0.619)   0.548 (0.569)
-slow, 50 %, large       0.475 (0.521)   0.514 (0.529)   0.519 (0.530)   0.467 (0.517)
-r2_delay_ns             2.77 (2.82)     3.63 (3.22)     3.31 (3.07)     3.49 (2.91)
+fast, 45 %              0.547 (0.540)   0.583 (0.569)   0.584 (0.571)   0.525 (0.522)
+fast, 50 %              0.597 (0.590)   0.634 (0.619)   0.634 (0.621)   0.575 (0.572)
+fast, 55 %              0.646 (0.640)   0.684 (0.668)   0.684 (0.670)   0.623 (0.621)
+slow, 45 %              0.473 (0.473)   0.465 (0.479)   0.464 (0.480)   0.453 (0.468)
+slow, 50 %              0.522 (0.523)   0.513 (0.529)   0.512 (0.529)   0.502 (0.518)
+slow, 55 %              0.571 (0.573)   0.561 (0.579)   0.560 (0.579)   0.550 (0.568)
+fast, 50 %, large       0.578 (0.588)   0.629 (0.618)   0.627 (0.619)   0.548 (0.569)
+slow, 50 %, large       0.513 (0.523)   0.490 (0.529)   0.484 (0.529)   0.467 (0.517)
+r2_delay_ns             0.40 (2.78)     3.60 (3.21)     2.47 (2.82)     3.49 (2.91)
 ======================  ==============  ==============  ==============  ==============
 
+The fast-mode figures at tt, ss_hot and ss_cold agree with the earlier run at commit ed1b1ca
+within 0.002 T. The slow-mode figures moved by up to 0.02 T (tt, 45 %: 0.473 against 0.456),
+because slow mode now has its own calibration. R2's centroid delay is not consistent between
+corners (0.40 ns at tt against 2.77 ns in the earlier run), while its 50 % crossing stays at 2.8
+to 3.2 ns, so the centroid of the R2 step is not a usable figure in this run and the cause is not
+traced.
+
 The 50 % crossing is in parentheses. The rows marked large are the steps between codes 0 and 7
-at 50 % duty, with at least 255 mV at comparator 3. The small overdrive came out at 2.8 to 3.0 mV.
+at 50 % duty, with at least 249 mV at comparator 3. The small overdrive came out at 2.5 to 3.0 mV.
 The delay rises by 0.05 T for every 5 % of duty, since the DAC is retimed on the falling edge,
 and the slow corners add 0.035 T in fast mode. A small overdrive costs up to 0.015 T in fast
 mode against a large one. In slow mode the centroid falls up to 0.8 ns before the 50 % crossing
 for one unit and 2.3 ns for seven at tt, where fast mode has them within 0.2 ns: the current
 after a slow-mode step is not flat over the 30 ns to the end of the window, and the cause is not
-traced. R2's delay is 2.8 ns at tt and up to 3.6 ns at ss_hot, 0.22 to 0.29 T in fast mode.
-The measured ranges at tt, ss_hot and ss_cold are 0.547 to 0.684 T in fast mode and 0.456 to
-0.583 T in slow mode, and they are the defaults of ``scribetune/loop.py``. ff_cold lowers the
-fast range's low end to 0.525 T and the slow range's to 0.453 T, which the script's defaults do
-not yet carry. At ff_cold the small overdrive came out at 2.6 to 2.7 mV and R2's centroid delay
-at 3.49 ns, above tt's 2.77 ns, which is not explained.
+traced. R2's delay from the 50 % crossing is 2.8 to 3.2 ns, 0.22 to 0.26 T in fast mode.
+The ranges of ``scribetune/loop.py``'s defaults, 0.547 to 0.684 T in fast mode and 0.456 to
+0.583 T in slow mode, come from the run at ed1b1ca. Over the four corners of this run they are
+0.525 to 0.684 T and 0.453 to 0.571 T, which the defaults do not yet carry.
 
 Figures
 -------
