@@ -240,10 +240,14 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
        measures the delay from the sampling edge to the DAC current in int1's virtual grounds,
        which ota1 holds. On the resistors drawn in pieces it gave 0.547 to 0.684 T in fast mode
        and 0.456 to 0.583 T in slow mode over 45 to 55 % duty, and R2's delay 2.8 to 3.6 ns, at
-       tt, ss_hot and ss_cold. The pieces moved the master's reading and are not in the cells
-       until the trim is measured on them, ff_cold stops in ``loop_delay``, and the summer has
-       no mode-set weights. Open.
-     - ``loop_delay`` with ``signoff sim`` at commit ed1b1ca; ``make loop`` with those ranges:
+       tt, ss_hot and ss_cold, and at ff_cold 0.525 to 0.623 T in fast mode once the bench
+       calibrated slow mode on its own and carried a 1 TOhm shunt. With the pieces in the cells
+       and the master's trim measured again on them, a tap for each mode still left fast mode at
+       +5.42 % at ss_cold after a wrong decision of the master comparator, so the pieces are not
+       in the cells, and the summer has no mode-set weights. Open.
+     - ``loop_delay`` with ``signoff sim`` at commit ed1b1ca, and at every corner at commit
+       bf50586; rc_tune with ``signoff sim`` at every corner with both samples on the pieces at
+       commits 2d0ed9d and 5b159a9 (tuning notes); ``make loop`` with the ranges of ed1b1ca:
        the present weights keep 0.83 to 0.85 FS in fast mode and 0.79 to 0.80 FS in slow mode
        (loop notes). ``dc_fast_duty55`` (no row) at ss_cold with ``signoff sim`` on the cells of
        commit 6f20b00: code 1 and +0.22 % FS, where dc_fast at 50 % duty gave code 1 and 0.00 % FS
@@ -255,11 +259,14 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
        compensation) gave 74.4 to 82.7 dB over the corners in ota1_ac. Its latch in reset was
        traced to a second operating point and removed by a start-up, but the cell then rang
        through the master's reset cycle and oscillated in rc_tune's slave during the hold at
-       ss_cold, so it was not taken (OTA notes, design failures). The single-stage cell stays,
-       and ota1_dc_gain stays pending.
-     - ``ota1_ac`` at every corner in the sign-off run; ``reset_hold`` and the AC benches with
-       ``signoff sim`` on the two-stage cell, and rc_tune at tt and ss_cold, recorded in the OTA
-       notes
+       ss_cold, so it was not taken (OTA notes, design failures). Tried again with the master on
+       its own single-stage cell, it met every AC row, but ``reset_hold``, now with rc_tune's 5 ns
+       ramp and the whole hold read, showed rc_tune's slave swinging by up to 234 mV at ss_cold:
+       after the ramp the common-mode loop drives the held cell into the latch, and the start-up
+       pulls it out unevenly. The single-stage cell stays, and ota1_dc_gain stays pending.
+     - ``ota1_ac`` at every corner in the sign-off run; ``reset_hold``, ``reset_loop`` and the AC
+       benches with ``signoff sim`` on the two-stage cell at every corner (commit ffc0401), and
+       rc_tune at tt and ss_cold, recorded in the OTA notes
    * - C4
      - Figures that no bench made: the comparator offset came from a deck outside the project,
        ota2_ac and master_ac figures from earlier runs, and the integrator's loop crossover was

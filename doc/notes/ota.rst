@@ -151,6 +151,61 @@ over about 20 periods. After the 10 us ramp the common mode is still settling fr
 clock when the step comes, so the same figures read higher there (up to 64 % for ota1 and
 80 % for ota2 at ff_cold, settling in 112.5 and 100 ns), with no ringing in the samples.
 
+Reset
+-----
+
+While an array is in reset, its reset switch (cap_array, about 500 Ohm at ss_cold) ties each
+output to the opposite input, with the shorted array across it. The OTA then runs in unity
+feedback into the capacitance of its own virtual-ground node (the input gates, rin, the DAC
+units and the array's bottom plate), and the input common mode follows the output common mode.
+Two benches without rows cover this state.
+
+``reset_loop`` gives the differential loop gain of ota1 in int1, of ota1 in rc_tune's slave at
+code 2 and of ota2 in int2 in that configuration, by Tian's double injection at the OTA inputs,
+and the gain of the common-mode path through the input pair at 1 kHz.
+
+``reset_hold`` holds int1, int2, rc_tune's slave and the master in reset from a 5 ns supply
+ramp, as rc_tune ramps, with clkgen running. After 10 cycles every output is pulled to vdd
+through a PMOS switch for 10 ns, after 25 cycles to vss through an NMOS switch, and the hold ends
+after 40 cycles. int1 has rin, the DAC units' resistors to vcm and the real arrays at code 6 in
+fast mode, and it drives int2 through rin2. The slave is built as rc_tune builds it (rin from a
+50 Ohm source at vcm, its arrays at code 2 and rin2 into vcm) with a 2 mV source in series with
+one input, so that the nominal corners excite the differential mode. The master is the master
+cell with m_reset held high. ``reset_peak_diff_mv`` is the largest differential output of the
+four OTAs over the hold, from two cycles after the ramp and two cycles after each pull, and the
+bench fails above 20 mV. ``reset_cm_mv`` and ``reset_diff_mv`` are averages over the cycle before
+each pull and before release, and ``release_cm_mv`` is the common-mode error over the fifth cycle
+after release.
+
+On the single-stage cells of this landing (``signoff sim signoff/scribetune.toml reset_hold
+reset_loop --corner tt,ss_hot,ss_cold,ff_cold -j 8 --samples 0``, with the benches of commit ffc0401
+and the cells of commit 02c5d81) the differential output stays within 20 mV through the hold at
+every corner. The common mode settles slowly from the ramp and from each pull at the slow corners,
+and the bench stops there on its own check that every held common mode lies within 100 mV of vcm.
+
+=====================================  ========  ============  ============  ========
+Figure                                 tt        ss_hot        ss_cold       ff_cold
+=====================================  ========  ============  ============  ========
+largest differential in the hold (mV)  6.7       16.6          19.7          2.0
+worst cell                             master    master        slave         slave
+held common mode, 10th cycle (mV)      -64.8     -77.5         +585.9        -68.1
+held common mode, end of hold (mV)     +2.6      +6.8          +8.7          -4.7
+released common mode (mV)              +2.1      +7.5          +9.3          -6.6
+reset_loop phase margin, ota1 (deg)    no figure no figure     no figure     61.4
+reset_loop phase margin, slave (deg)   no figure no figure     no figure     56.9
+reset_loop phase margin, ota2 (deg)    no figure no figure     no figure     55.9
+bench result                           passes    stops (CM)    stops (CM)    passes
+=====================================  ========  ============  ============  ========
+
+The common-mode figures are the worst of the four cells. At ss_cold the master and ota2 sat 586
+and 572 mV above vcm at the end of the 10th cycle, because the bias wakes late after the 5 ns
+ramp, and at ss_hot ota2 sat 354 mV above vcm at the end of the cycle before the pull to vss.
+Every cell was within 9 mV of vcm at the end of the hold. ``reset_loop`` stopped at tt, ss_hot
+and ss_cold on its own check that the held output common mode lies within 50 mV of vcm at the
+operating point, so it has figures at ff_cold only. Its nodesets are those of the two-stage cell,
+and the single-stage cell's operating point in that deck was not examined. Neither check has been widened for the
+single-stage cell. The AC loop gain in reset on the two-stage cells is under design failures.
+
 Known limits
 ------------
 
@@ -322,3 +377,44 @@ Two-stage cell with a start-up, rang and oscillated in reset
    through the reset switch, with the differential output checked over the whole hold at every
    corner.
 
+Two-stage cell latched by a fast supply ramp in reset
+   The two-stage cells of the entry above, with the master on its own single-stage cell
+   (``ota_master``), were tried again on branch ota4 (commits e250e22 and ffc0401). In the AC
+   benches at every corner (``signoff sim signoff/scribetune.toml ota1_ac ota2_ac master_ac
+   reset_loop --corner tt,ss_hot,ss_cold,ff_cold -j 3`` at ffc0401) ota1 gave 74.4 to 82.7 dB,
+   73.4 dB at 0.43 V differential, 186 to 379 MHz and at least 87.6 deg, ota2 at least 71.7 deg
+   and the master at least 58.1 deg. ``reset_loop`` gave 47.0 to 56.8 deg in ota1's reset loop
+   (47.0 at ff_cold) and a common-mode path through the input pair 30 to 47 dB below unity, so
+   the small-signal loops in reset are stable.
+
+   ``reset_hold`` at ffc0401 (``signoff sim ... reset_hold --corner ss_cold,tt,ss_hot,ff_cold -j
+   2``) failed at three corners, each time in rc_tune's slave: 89.9 mV at tt, 233.5 mV at ss_cold
+   and 76.7 mV at ff_cold (16.6 mV at ss_hot, the master settling from the ramp). rc_tune at
+   ss_cold with both samples (``signoff sim ... rc_tune --corner ss_cold --samples 2 -j 1``) showed
+   each slave swinging by up to 254 and 238 mV differential while held, and released while still
+   swinging. Its tuned errors (+3.85 and -3.31 % fast, +1.81 and -2.63 % slow) stayed inside the
+   5 % rows because they are read from the slope after the step, so the rows alone do not show
+   the failure.
+
+   The slave's nodes at ss_cold show the sequence. The bias wakes about 30 ns after the ramp and
+   leaves the outputs about 90 mV above vcm with the sense node at 0.6 V. The common-mode loop then
+   cuts the tail current and drives the outputs through vcm to vss within 25 ns. The inputs follow
+   through the reset switch, the recycling halves of the input pair leave saturation and the cell
+   latches as in the first two-stage attempt. The sense node follows the outputs only through the
+   switched capacitors (about five periods), so the start-up acts about 30 ns late, and it pulls
+   the cell out of the latch unevenly. With mismatch sample 1 the slave then swung by up to 230
+   mV at about 60 MHz.
+
+   A start-up that senses the input common mode directly (two NMOS detectors on the inputs with
+   their gates at vbnc, feeding a PMOS mirror into the start-up line) acted about 35 ns earlier
+   in a 160 ns cut of reset_hold at ss_cold, run in ngspice outside signoff, but the first kick out
+   of the latch was still differential: 188 mV in the slave with sample 1 and 56 mV without
+   mismatch. With softer pull-downs the slave read 181 mV and ota1_ac's operating point failed at
+   ss_cold and ff_cold. It was not taken, and the single-stage cells stay.
+
+   The common-mode loop must not undershoot into the latch after a fast ramp, for example through
+   a sense node that follows the outputs within a period or a loop with less overshoot. A reset
+   that shorts the two outputs together and the two inputs together, instead of tying each output
+   to an input, would clear the arrays' differential charge without closing a unity-gain loop, and
+   was not tried. reset_hold must pass at every corner and with mismatch before rc_tune is run on
+   a two-stage cell again.

@@ -104,8 +104,103 @@ RC product predicts at the same code. At the last trial of the search, over the 
 two samples, it is 0.3 to 2.1 % in fast mode and 1.0 to 1.8 % in slow mode, with a mean of 1.4 %
 in both modes, so one trim serves both. The spread comes from the samples as much as from the
 corners, and the trim lies 0.2 % below the mean. In some samples the master comparator also
-decided wrongly with the output up to 1.7 mV (0.65 %) from its threshold, whose cause is not yet
-traced. The trim must be measured again whenever ``ota1`` changes.
+decided wrongly with the output a few millivolts from the tap (see Comparator decisions near the
+threshold). The trim must be measured again whenever ``ota1`` or R_m changes.
+
+Resistors in pieces and a tap for each mode
+-------------------------------------------
+
+R_m, R1 and the DAC units were drawn in series pieces (loop notes) on branch loop4, and the
+master's loss was measured again on them with ``benches/master_trials.py`` (commit b7e4987,
+whose trial reading now sits in ``scribetune/trials.py`` with its tests). For each trial of an
+rc_tune record it takes the master's output rise, from the rising edge that opens the window to
+the strobe, against the rise that the slave's measured R1·C1 predicts on the master's array at
+the trial's code, and prints the comparator's decision against the tap. The cells here keep
+single resistors and one tap.
+
+The loss below was measured on the resistors in pieces with the earlier single tap, 1.22 % below
+(vrefp - vrefn)/3, by ``signoff sim signoff/scribetune.toml rc_tune --corner
+tt,ss_hot,ss_cold,ff_cold -j 3`` at commit 2d0ed9d. The ff_cold runs were stopped before their
+searches ended, to leave the machine to the runs on the new taps, so the taps rest on tt, ss_hot
+and ss_cold, and ff_cold's loss comes from the runs on the new taps (below).
+
+=============  ======================  ======================  ===========================
+Run            Fast: code, loss (%)    Slow: code, loss (%)    Tuned error, fast and slow
+=============  ======================  ======================  ===========================
+tt, s1         5, +1.88                7, +1.47                -2.74 and +0.18 %
+tt, s2         7, +1.05                7, +0.68                +0.89 and +3.87 %
+ss_hot, s1     1, +1.01                1, +1.71                +2.29 and +0.30 %
+ss_hot, s2     1, +0.67                1, +0.96                +1.92 and +0.23 %
+ss_cold, s1    1, -0.95                3, +1.22                +0.90 and +2.28 %
+ss_cold, s2    3, -2.04                3, +0.50                +5.75 and +2.29 %
+mean           +0.27                   +1.09
+=============  ======================  ======================  ===========================
+
+The code is that of the last trial. The fast-mode loss is +0.7 to +1.9 % at tt and ss_hot but
+-1.0 and -2.0 % at ss_cold, where the single instances gave -0.45 and -0.54 % (the records of the
+CI run of commit 02c5d81, read the same way). The slow-mode loss stays between +0.5 and +1.7 %.
+The two means differ by more than a tap's setting error, so the branch gave each mode its own
+tap. With the single tap, fast mode at ss_cold, sample 2, ended on code 2 at +5.75 %, outside the 5 % limit,
+after a wrong decision at code 2 (below and design failures).
+
+The figures below are from ``signoff sim signoff/scribetune.toml rc_tune --corner
+tt,ss_hot,ss_cold,ff_cold -j 3 --out build/signoff/rc_tune_trim`` on the circuit of commit 5b159a9,
+and the loss is read from the same records by ``master_trials.py``. The mismatch draws follow the
+instance list, so a sample of this run is not the draw of the same number in the run above.
+
+=============  ==========================  ==========================  =======================
+Run            Fast: code, R1·C1 error     Slow: code, R1·C1 error     Last-trial loss (%),
+                                                                       fast and slow
+=============  ==========================  ==========================  =======================
+tt, s1         6, +0.97 %                  7, +3.88 %                  +0.97 and +0.83
+tt, s2         5, -2.79 %                  6, +0.16 %                  +1.32 and +0.87
+ss_hot, s1     1, +2.29 %                  1, +0.30 %                  +0.17 and +1.00
+ss_hot, s2     0, -2.60 %                  1, +0.23 %                  +0.87 and +1.11
+ss_cold, s1    2, +5.42 %                  2, +2.28 %                  -1.95 and +0.58
+ss_cold, s2    1, +1.29 %                  2, +2.29 %                  -1.63 and +0.75
+ff_cold, s1    13, +2.43 %                 13, +1.82 %                 +0.90 and +0.71
+ff_cold, s2    12, -0.64 %                 12, -1.17 %                 +1.07 and +0.75
+=============  ==========================  ==========================  =======================
+
+``rc_tuned_slow`` is met at every corner and sample (worst +3.88 %, tt, sample 1).
+``rc_tuned_fast`` is not met: fast mode at ss_cold, sample 1, ended on code 2 at +5.42 %. The
+comparator returned 1 at the code-2 trial with the rise 2.68 mV below the fast tap, and the
+search would otherwise have ended on code 1, about +0.9 %. The 3 % stretch is missed in both
+modes (+5.42 % and +3.88 %), and in each case a wrong decision added the code. At the nominal code
+the RC product is -19.1 to +25.4 %.
+
+ff_cold's loss, not used for the taps, is +0.90 and +1.07 % in fast mode and +0.71 and +0.75 %
+in slow mode. Over the eight runs the fast-mode mean is +0.22 %, 0.05 % below the fast tap. The
+slow-mode loss is +0.58 to +1.11 % (+0.50 to +1.71 % in the run above), with a mean of +0.83 %,
+0.26 % below the slow tap. One tap for fast mode leaves ss_cold about 2 % below its own loss, so
+its errors sit in the upper half of the code step (+1.3 to +5.4 %), where a wrong decision
+reaches past the limit.
+
+On that branch the divider had one tap for each mode, 0.27 % (fast) and 1.09 % (slow) below
+(vrefp - vrefn)/3, picked by an NMOS switch on the decoder's fixed-unit line of the mode (commit
+5b159a9). ``rc_tuned_fast`` failed there, so the pieces and the second tap were not taken. The
+loss that the fast mode shows at ss_cold on the pieces must be understood first, and the
+comparator's own offset (below) must be held by its storage, since a wrong decision costs a code
+wherever the tap sits.
+
+Comparator decisions near the threshold
+---------------------------------------
+
+The master comparator sometimes decides against the tap with the output a few millivolts from it,
+and the search then ends one code away. On the taps of each mode (commit 5b159a9) this happened
+at ss_cold, sample 1, in fast mode (1 with the rise 2.68 mV below the tap, +5.42 %), at tt, sample 1, in
+slow mode (1 at 4.57 mV below, +3.88 %) and at ff_cold, sample 1, in fast mode (1 at 4.09 mV
+below, +2.43 %). The run on the single tap had three such decisions, up to 3.79 mV from the tap.
+
+``master_trials.py`` prints, for each run and mode, the interval in which the comparator's own
+threshold must lie to give every decision of the search. In all 14 runs the intervals of the two
+modes overlap, so one threshold for the run fits every decision. It lies between -7.4 and
+-4.1 mV from the tap at ff_cold, sample 1, and between +0.1 and +3.6 mV at ff_cold, sample 2. The
+cause is not traced. An offset that is fixed within a run, changes between mismatch samples and
+is shared by both modes points to the latch, whose own offset the storage does not hold, as in
+the quantizer's comparator. A comparator bench with mismatch would show it. The tap voltage that
+``master_trials.py`` uses is the divider's at the corner without mismatch, which leaves out a few
+tenths of a millivolt.
 
 Codes
 -----
@@ -215,3 +310,11 @@ Legal code 0 taken as a failure
    right code for RC products from +25.6 % to +31.7 % at code 6. Such a search took 192 cycles
    and ended with range set, and a whole-modulator DC run at ss_hot that found 0 ran out of
    record. A result of 0 is now confirmed by one more trial at code 0.
+
+One tap on the resistors in pieces
+   With R_m, R1 and the DAC units drawn in pieces (commit 2d0ed9d) and the tap left 1.22 % low for
+   both modes, fast mode at ss_cold, sample 2, ended on code 2 at +5.75 %. The pieces had moved the
+   fast-mode loss at ss_cold from about -0.5 % to -1.0 and -2.0 %, so the tap sat about 2.7 % too
+   low there, and a wrong decision at code 2, 0.72 mV below the tap, added the code. A tap for
+   each mode at its mean loss (commit 5b159a9) still failed at ss_cold, sample 1 (+5.42 %), after
+   a wrong decision 2.68 mV below the tap. The cells went back to single resistors and one tap.

@@ -62,9 +62,13 @@ cost), and average 128 codes from done + 8. The DC searches found 6, 1, 1 and 12
 in both modes.
 
 A two-stage ota1 (a common-source stage after the folded cascode, with Miller compensation) read
-74.4 to 82.7 dB over the corners in ota1_ac, but its common-mode loop latched with the outputs near
-vss while the arrays were in reset, so it is not in this landing (`doc/notes/ota.rst`, design
-failures).
+74.4 to 82.7 dB over the corners in ota1_ac, but in reset, where the array's switch ties each output
+to an input, its common-mode loop drove the held cell into a latch after rc_tune's 5 ns supply ramp,
+and rc_tune's slave swung by up to 254 mV at ss_cold while held. It was tried three times and is
+not in this landing (`doc/notes/ota.rst`, design failures). The long resistors drawn in series
+pieces, with the master's trim measured again on them, left fast mode at +5.42 % at ss_cold after a
+wrong decision of the master comparator, so they are not in this landing either
+(`doc/notes/tuning.rst`).
 
 The first OTA's DC gain was read as 52.5 dB at ss_hot before `ota1_ac` carried the summer's load.
 The summer resets its x1 capacitors to vcm every period, which loads each OTA output with about
@@ -102,6 +106,8 @@ Block figures outside the rows, on the schematic:
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
 | `rc_tune_loaded` (rc_tune with the slave loaded like int1) | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
 | `ota1_ac`, `ota2_ac`, `master_ac` at the crossed corners | four crossings | the figures of `doc/notes/corners.rst` | `make crossings` |
+| `reset_hold` | every corner | int1, int2, rc_tune's slave and the master held in reset after a 5 ns ramp: largest differential output 6.7, 16.6, 19.7 and 2.0 mV at tt, ss_hot, ss_cold and ff_cold; the bench stops at ss_hot and ss_cold on its 100 mV check of the held common mode, which settles late after the ramp and the pulls (`doc/notes/ota.rst`, reset) | `signoff sim --samples 0` on these cells |
+| `reset_loop` | ff_cold | loop gain in reset through the reset switch: 61.4 deg (int1), 56.9 deg (rc_tune's slave), 55.9 deg (int2); tt, ss_hot and ss_cold stop on the bench's 50 mV check of the held common mode | `signoff sim --samples 0` on these cells |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns; 1.17 ns with the units in four pieces (commit d1d9c5d, not in these cells) | `signoff sim` |
 | `switches` | ss_cold | every switch class within its budget; worst share: summer x2 tracking 4.4 of 14.5 kOhm, DAC PMOS 264 of 350 Ohm, small array bit 3 523 of 845 Ohm, comparator threshold line 3.7 of 9.6 kOhm | `signoff sim` |
 | `mode_change` | tt | code 6 after each change; done 48 cycles after reset, 51 after the clock-then-mode change to slow, 99 after the mode-then-clock change to fast (the search at 20 MHz ends on 15 and is retried); mean error 0.00, -0.89 and 0.00 % FS over 32 codes | `signoff sim`, before the DAC latch change |
