@@ -104,8 +104,86 @@ RC product predicts at the same code. At the last trial of the search, over the 
 two samples, it is 0.3 to 2.1 % in fast mode and 1.0 to 1.8 % in slow mode, with a mean of 1.4 %
 in both modes, so one trim serves both. The spread comes from the samples as much as from the
 corners, and the trim lies 0.2 % below the mean. In some samples the master comparator also
-decided wrongly with the output up to 1.7 mV (0.65 %) from its threshold, whose cause is not yet
-traced. The trim must be measured again whenever ``ota1`` changes.
+decided wrongly with the output up to 1.7 mV (0.65 %) from its threshold. The latch offset
+measured under Master comparator offset is of that size or larger. The trim must be measured again whenever ``ota1`` changes.
+
+Master comparator offset
+------------------------
+
+``master_comparator_offset`` measures the master comparator's threshold against the divider tap.
+``master_rc`` is placed alone with ``bias_gen``, and its clock and control inputs are driven as
+``tune_sar`` drives them in fast mode (Trial timing): 150 ns with m_reset high and m_int low, then
+eight trials of four cycles at 80 MHz. The master OTA is replaced by two controlled sources about
+vcm, and its virtual grounds are held at vcm. The sources hold the outputs at vcm during the
+storage, ramp the differential output over the window to a set rise, hold it through the strobe
+and return to vcm when the arrays would be shorted again. The storage phase, the threshold plates,
+the divider tap and the latch are therefore the cell's own.
+
+Each of three runs places its eight trials evenly inside the bracket, in an order that alternates
+between its halves as a search does, and narrows the bracket to the gap between the highest rise
+decided 0 and the lowest decided 1. The first bracket is the trimmed tap plus or minus 20 mV, and
+the last is 0.055 mV wide. The threshold is the middle of the last bracket less the tap
+(vth - vrefn just ahead of the strobe), so a positive threshold needs more rise than the tap.
+``crossed`` counts the runs in which a rise was decided 0 above another that was decided 1, and
+``bracket_mv`` is then negative.
+
+The bench also splits the threshold between the latch and the stages ahead of it. The latch input
+(dp - dn) is read 0.2 ns before the strobe, and its value at the switching rise is the latch's own
+offset. Divided by the gain from the output rise to the latch input, fitted over the first run, it
+gives the latch's share of the threshold. The rest, the front share, is what the storage leaves of
+the preamplifier offset together with the storage switches' charge injection and the coupling
+capacitors' mismatch. The gain from the comparator input (xp - xn) to the latch input is printed as
+well.
+
+=======  =======  ======  ==========  ============  ===========  ===========
+Run      Corner   Sample  Threshold   Latch offset  Latch share  Front share
+                          (mV)        (mV)          (mV)         (mV)
+=======  =======  ======  ==========  ============  ===========  ===========
+A        tt       none    +0.67       +0.54         -0.35        +1.02
+B        tt       1       +1.92       -2.16         +1.36        +0.57
+B        tt       2       +3.84       -3.96         +2.58        +1.26
+B        tt       3       -3.54       +5.71         -3.76        +0.22
+B        tt       4       +1.31       +0.24         -0.16        +1.47
+B        tt       5       +15.90      -22.37        +14.76       +1.14
+C        ss_cold  1       +4.77       -5.48         +3.56        +1.21
+C        ss_cold  2       +1.08       +1.39         -0.94        +2.02
+C        ff_cold  1       +0.49       -0.62         +0.39        +0.10
+C        ff_cold  2       +4.60       -5.26         +3.44        +1.16
+=======  =======  ======  ==========  ============  ===========  ===========
+
+Every run is of commit fcebf90. Run A is ``signoff sim signoff/scribetune.toml
+master_comparator_offset --corner tt --samples 0``, run B is the same with ``--samples 5 -j 3``
+and run C is the same with ``--corner ss_cold,ff_cold --samples 2 -j 3``. A run at tt takes about
+2.3 minutes of CPU.
+
+The gain from the output rise to the latch input is -1.48 to -1.59 over the three corners, and the
+preamplifier's own gain at the strobe is -2.69 to -3.02, not the 9 given under Comparator. A latch offset therefore
+reaches the output divided by about 1.5, where a gain of 9 behind the 2:1 coupling would divide it
+by about 6. Over the five samples at tt the latch share spreads from -3.8 to +14.8 mV (7.0 mV, one
+sigma) and the front share from +0.2 to +1.5 mV (0.5 mV), so the latch offset sets most of each
+sample's threshold. The front share carries a systematic part of about +1 mV, which is also
+in the run without mismatch. Sample 5 needs 15.9 mV more than the tap, which is 6 % of the tap,
+more than a fit to 14 rc_tune records made outside this landing showed (-7.4 to +3.6 mV). Those
+records draw their mismatch over the whole search deck, so their sample numbers do not match these.
+
+Sample 1 gave crossed decisions at all three corners, with a 0 up to 0.38 mV (tt and ff_cold) above
+a 1. Its run at tt was monotonic in the first two runs (the deck that run B wrote, with the trials
+printed and run in ngspice). In the last run, whose eight rises lie within 0.38 mV, the decisions
+went 1, 0, 1, 0, 0, 1, 0, 1 in trial order, with no order in the rise. Every 1 was followed by a 0
+and three of the four 0s by a 1, so the comparator seems to lean against its previous decision by a
+few tenths of a millivolt at the output (about 0.5 mV at the latch input). That is not shown by a
+run made for it, and the threshold of sample 1 is the middle of the crossed bracket, good to about
+0.2 mV. Every run of the other samples was monotonic.
+
+The bench does not show the following:
+
+* Slow mode. ``master_rc`` has no mode input, but the storage and the settling last four times as
+  long.
+* The master OTA. The sources are ideal, so the OTA's recovery from the reset during the storage,
+  its output impedance and the latch's kickback onto the outputs are left out.
+* A threshold fitted to rc_tune decisions of the same sample. The split is a linear reading of
+  two nodes at one instant, not a run with either stage's mismatch removed, which the kit's single
+  mismatch switch does not allow.
 
 Codes
 -----
