@@ -167,13 +167,16 @@ more than a fit to 14 rc_tune records made outside this landing showed (-7.4 to 
 records draw their mismatch over the whole search deck, so their sample numbers do not match these.
 
 Sample 1 gave crossed decisions at all three corners, with a 0 up to 0.38 mV (tt and ff_cold) above
-a 1. Its run at tt was monotonic in the first two runs (the deck that run B wrote, with the trials
-printed and run in ngspice). In the last run, whose eight rises lie within 0.38 mV, the decisions
-went 1, 0, 1, 0, 0, 1, 0, 1 in trial order, with no order in the rise. Every 1 was followed by a 0
-and three of the four 0s by a 1, so the comparator seems to lean against its previous decision by a
-few tenths of a millivolt at the output (about 0.5 mV at the latch input). That is not shown by a
-run made for it, and the threshold of sample 1 is the middle of the crossed bracket, good to about
-0.2 mV. Every run of the other samples was monotonic.
+a 1. The deck that run B wrote for sample 1 at tt was run again in ngspice with the trials printed.
+It was monotonic in the first two runs, and in the last, whose eight rises lie within 0.38 mV, the
+decisions went 1, 0, 1, 0, 0, 1, 0, 1 in trial order, with no order in the rise. The same deck with
+one run and all eight rises at 264.89 mV, the middle of the crossed bracket, decided 1, 0, 1, 0, 1,
+0, 1, 0 while the latch input stayed at -1.993 mV from the second trial on. Near its threshold this
+comparator therefore decides against its previous decision, and the memory lies in the latch or the
+SR latch behind it, not in the preamplifier or the storage. The band is at least 0.38 mV wide at the
+output in sample 1, and its width is not yet measured. The threshold of sample 1 is the middle of
+the crossed bracket. Every run of the other samples was monotonic, which suggests a narrower band
+there, but that is not shown.
 
 The bench does not show the following:
 

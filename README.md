@@ -100,7 +100,7 @@ Block figures outside the rows, on the schematic:
 |---|---|---|---|
 | `quantizer_dc` | tt, ss_cold | 16 of 16 DC codes decided; latch decision 2.43 ns (tt) and 3.05 ns (ss_cold) after the rising edge | `signoff sim` |
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
-| `master_comparator_offset` | tt (five samples), ss_cold and ff_cold (two each) | master comparator threshold from the divider tap in fast mode, -3.5 to +15.9 mV; the latch's share -3.8 to +14.8 mV against +0.1 to +2.0 mV from the stages ahead of it, through a gain of about 1.5 from the output rise to the latch input; sample 1 gave crossed decisions at every corner (tuning notes, Master comparator offset) | `signoff sim` at commit fcebf90 |
+| `master_comparator_offset` | tt (five samples), ss_cold and ff_cold (two each) | master comparator threshold from the divider tap in fast mode, -3.5 to +15.9 mV; the latch's share -3.8 to +14.8 mV against +0.1 to +2.0 mV from the stages ahead of it, through a gain of about 1.5 from the output rise to the latch input; sample 1 gave crossed decisions at every corner, and at one fixed rise at tt it decided 1 and 0 in turn with the latch input unchanged (tuning notes, Master comparator offset) | `signoff sim` at commit fcebf90 |
 | `rc_tune_loaded` (rc_tune with the slave loaded like int1) | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
 | `ota1_ac`, `ota2_ac`, `master_ac` at the crossed corners | four crossings | the figures of `doc/notes/corners.rst` | `make crossings` |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns; 1.17 ns with the units in four pieces (commit d1d9c5d, not in these cells) | `signoff sim` |
