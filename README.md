@@ -31,8 +31,9 @@ Every figure below comes from ngspice on the schematic netlists (no layout yet).
 pending is listed in `signoff/pending` with its reason.
 
 Figures marked CI come from `signoff run signoff/scribetune.toml` inside the clean-clone
-`.ci/run` of commit 02c5d81 on this machine, the circuit and row benches of this landing, each the
-worst over the corners and samples that its row names.
+`.ci/run` of commit 3e16683 on this machine, the circuit and row benches of this landing, each the
+worst over the corners and samples that its row names. Every one equals the figure of the CI run of
+commit 02c5d81, whose cells and row benches are the same.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -140,23 +141,24 @@ circuit, measured before this landing):
 The CPU of an iteration grows with the machine's load and differs between machines (about 12.4 to
 13.8 ms a Newton iteration of the whole modulator here, beside other runs), so the iteration count
 is the better measure of the circuit. In dc_fast at tt of the CI run below, the search took 60,573
-Newton iterations and 672 s up to done (626 ns, 50.1 periods, about 13 s a period at trtol 1), and
-the 142 periods after done at trtol 7 took the other 1,081 s of its 1,753 s (about 7.6 s a period).
+Newton iterations and 623 s up to done (626 ns, 50.1 periods, about 12.4 s a period at trtol 1), and
+the 142 periods after done at trtol 7 took the other 1,070 s of its 1,693 s (about 7.5 s a period).
 
-The clean-clone `.ci/run` of commit 02c5d81 on this machine (empty HOME, `/usr/bin/time -v bash
-.ci/run`) took 1:31:10 and 627 CPU-minutes (user 37,547 s, system 80 s) and ended SIGNOFF OPEN.
-The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes, and that of a2551de 125
-minutes and 848. The submission of commit fb6b428, whose rows and row benches were those of
+The clean-clone `.ci/run` of commit 3e16683 on this machine (empty HOME, `/usr/bin/time -v bash
+.ci/run`) took 1:25:50 and 587 CPU-minutes (user 35,173 s, system 73 s), and ended SIGNOFF OPEN
+with exit 0. The same cells and row benches took 1:31:10 and 627 CPU-minutes in the clean-clone
+run of commit 02c5d81, so the state of the machine moves these figures by several percent. The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes,
+and that of a2551de 125 minutes and 848. The submission of commit fb6b428, whose rows and row benches were those of
 9b2d1fe (passed by CI in 5,931 s), did not finish inside CI's 7,200 s, so CI's machines differ by
-at least a fifth. The runs of 02c5d81, one job a core, took these wall times:
+at least a fifth. The runs of 3e16683, one job a core, took these wall times:
 
 | Bench | Runs | Periods | Time of one run |
 |---|---|---|---|
 | ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
-| startup | 4 corners | | 8 to 8.5 minutes (about 14 with the common-mode step, which moved to `cm_step`) |
-| rc_tune | 4 corners x 2 samples | a search and a slave run in each mode; the search stops at done | 21.6 to 23.4 minutes |
-| dc_fast | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 26 to 30 minutes (capped at 75) |
-| dc_slow | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 29 to 31 minutes (capped at 75) |
+| startup | 4 corners | | 7.6 to 7.9 minutes (about 14 with the common-mode step, which moved to `cm_step`) |
+| rc_tune | 4 corners x 2 samples | a search and a slave run in each mode; the search stops at done | 17.5 to 19.6 minutes |
+| dc_fast | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 27 to 29 minutes (capped at 75) |
+| dc_slow | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 29 to 30.5 minutes (capped at 75) |
 | sine_tt | tt | 592 | stopped at 2 minutes |
 
 That is inside the 100 minutes aimed at on this machine, but three times the 200 CPU-minutes
