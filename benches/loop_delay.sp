@@ -10,8 +10,9 @@ loop delay from the sampling edge to the dac current in int1, both modes at 45, 
 * the whole-modulator decks' tolerances: at reltol 1e-4 and without klu a fast period cost 40 s
 .option reltol=2e-3 vntol=1e-5 abstol=1e-10 klu
 
-* a 1 TOhm shunt on every node: without it ff_cold stopped with "timestep too small" at vrefp,
-* 1.4 ns after a rising edge in slow mode
+* a 1 TOhm shunt on every node. ff_cold stopped with "timestep too small" at vrefp, 1.4 ns after
+* a rising edge in slow mode, and ran through once this shunt and the slow-mode calibration were
+* both in; which of the two cured it is not known
 .option rshunt=1e12
 
 * supplies ramp from zero, since the operating point of the latches does not converge at ss_cold
