@@ -21,14 +21,42 @@ reset, a mode change or the fall of `ovr`, `tune_sar` holds both integrators in 
 and common-mode loops settle for 32 cycles and runs a four-bit search on the master replica, whose
 RC product is compared against one clock period. The code it finds sets every array. A search
 that ends on 0 is confirmed by one more trial at code 0. A result of 15, or a 0 that the trial does
-not confirm, is retried up to four times, after which `done` rises with `range` set. `mode`
-multiplies every integration capacitor by four for the slow mode, so each mode keeps its own RC
-product with the same resistors.
+not confirm, is searched again, up to four attempts in all, after which `done` rises with
+`range` set. `mode` multiplies every integration capacitor by four for the slow mode, so each mode
+keeps its own RC product with the same resistors.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `inp`, `inn` | analog input | differential input around vcm, full scale ±0.8 V differential (vrefp − vrefn) |
+| `vrefp`, `vrefn`, `vcm` | analog input | references of 0.8 V, 0 V and 0.4 V for the DAC, the comparator ladder, the master and the common modes |
+| `clk` | input | 80 MHz in the fast mode and 20 MHz in the slow mode, the quantizer deciding on the rising edge |
+| `mode` | input | high for the fast mode (80 MHz), low for the slow mode (20 MHz, every integration capacitor four times larger), synchronised by two flops, and a change restarts the search |
+| `rst_n` | input | low resets `tune_sar` asynchronously, holding both integrators in reset with `done` low and the code at 0, and the search starts when it rises |
+| `ovr` | input | synchronised by two flops, then high puts `ovr3` to `ovr0` on the code bus in place of the search, releases the integrators and raises `done`, and its fall restarts the search |
+| `ovr3` to `ovr0` | input | override code, `ovr3` the MSB |
+| `d6` to `d0` | output | thermometer code of the quantizer, retimed on the falling clock edge and held for a period, `d0` having the lowest threshold, and k bits high standing for (2k − 7)/7 FS |
+| `code3` to `code0` | output | code on every capacitor array, `code3` the MSB, and the trial code while the search runs |
+| `done` | output | high once the search has finished or while `ovr` is high, and the integrators run only while it is high |
+| `range` | output | high with `done` when the search has failed |
+| `vdd`, `vss` | supply | 1.2 V (1.08 to 1.32 V) and ground |
+
+The digital pins swing between vss and vdd. `rst_n` must be released once the supply and the
+clock are valid. `mode` must agree with the clock, because a search run at the wrong clock ends
+on 0 or 15, which counts as a failed search.
 
 ## Results
 
 Every figure below comes from ngspice on the schematic netlists (no layout yet). A row marked
 pending is listed in `signoff/pending` with its reason.
+
+Each of `inp` and `inn` drives R1 (10 kOhm of rppd, nominal) into int1's virtual ground at vcm,
+and the summer samples it every period on its direct-path capacitors. A source resistance Rs a
+side adds to R1, so it scales the modulator's gain by R1/(R1 + Rs) and moves the DC mean at
++0.5 FS with it. The whole-modulator benches (`dc_fast`, `dc_slow`, `sine_tt`, `mode_change` and
+their duty and trtol variants) drive the input through 50 Ohm a side, the references through
+2 Ohm with 100 pF to ground and the clock through 50 Ohm with 100 ps edges, from an ideal supply.
 
 Figures marked CI come from `signoff run signoff/scribetune.toml` inside the clean-clone
 `.ci/run` of commit 3e16683 on this machine, the circuit and row benches of this landing, each the
