@@ -4,7 +4,7 @@ Scribetune is a dual-speed telemetry ADC front end for an accelerator die on IHP
 fully differential, second-order continuous-time delta-sigma modulator with a 3-bit flash quantizer
 and master-slave RC tuning, on 1.2 V sg13_lv MOS. The fast mode (80 MHz clock, 2.5 MHz band) captures
 supply droop, and the slow mode (20 MHz clock, 312.5 kHz band) gives current and thermal readings.
-The clock and the references (vrefp 0.8 V, vrefn 0 V, vcm 0.4 V) come from the user's bench.
+The clock and the references come from the user's bench.
 
 ```
  inp/inn -R1-+- integ1 -- x1 -R2- integ2 -- x2 -+
