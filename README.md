@@ -175,7 +175,10 @@ the 142 periods after done at trtol 7 took the other 1,070 s of its 1,693 s (abo
 The clean-clone `.ci/run` of commit 3e16683 on this machine (empty HOME, `/usr/bin/time -v bash
 .ci/run`) took 1:25:50 and 587 CPU-minutes (user 35,173 s, system 73 s), and ended SIGNOFF OPEN
 with exit 0. The same cells and row benches took 1:31:10 and 627 CPU-minutes in the clean-clone
-run of commit 02c5d81, so the state of the machine moves these figures by several percent. The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes,
+run of commit 02c5d81, so the state of the machine moves these figures by several percent.
+The clean-clone run of commit f122d56, which changed only this README, took 50:59 and
+342 CPU-minutes (user 20,453 s, system 40 s) with every row figure unchanged, so the machine's
+state can move them by more than 40 %. The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes,
 and that of a2551de 125 minutes and 848. The submission of commit fb6b428, whose rows and row benches were those of
 9b2d1fe (passed by CI in 5,931 s), did not finish inside CI's 7,200 s, so CI's machines differ by
 at least a fifth. The runs of 3e16683, one job a core, took these wall times:
