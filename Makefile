@@ -40,10 +40,12 @@ spectrum:
 loop:
 	$(PYTHON) -m scribetune.loop
 
-# each block's shortest bench at the crossed corners, outside sign-off (corners notes)
-CROSSING_BENCHES ?= ota1_ac ota2_ac master_ac quantizer_dc switches dac_mismatch
+# each block's shortest bench at the crossed corners, outside sign-off (corners notes); a bench
+# takes up to four cores, one for each crossing after the first
+CROSSING_BENCHES ?= ota1_ac ota2_ac master_ac quantizer_dc switches dac_mismatch startup rc_tune
+CROSSING_JOBS ?= 2
 crossings: all
-	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES)
+	$(PYTHON) benches/crossings.py -j $(CROSSING_JOBS) $(CROSSING_BENCHES)
 
 check: all test
 	@echo "open items, from signoff/pending:"

@@ -4,7 +4,12 @@ Crossed corners
 The locked corners pair slow transistors with the low supply and fast transistors with the
 high supply. The specification allows 1.08 to 1.32 V and -20 to 105 C at any process, so each
 block's shortest bench was also run once at the crossings below. They are outside CI, on the
-schematics, nominal (no mismatch samples), fast mode where the bench has a mode.
+schematics, nominal (no mismatch samples), in fast mode where a bench takes one mode; ota2_ac
+and master_ac give the worse of both modes and rc_tune gives each. Between them the eight
+benches hold every leaf cell: bias_gen in startup, ota1, ota2 and the master's OTA in the three
+AC benches, the summer, comparators, ladder and clkgen in quantizer_dc, the DAC units in
+dac_mismatch, every switch class (cap_array_small's included) in switches, and master_rc,
+code_decoder, cap_array, cap_array_master, rin, rin2 and tune_sar in rc_tune.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -91,10 +96,10 @@ the single-stage cell equal the table below to the last digit printed.
      - 0
      - 0
    * - quantizer_dc latch_decision_ns
-     - 2.10
-     - 2.89
-     - 1.74
-     - 3.72
+     - 2.09
+     - 2.92
+     - 1.73
+     - 3.76
    * - switches, largest share of its budget
      - 0.90 (DAC pmos, 315 Ohm)
      - 0.59 (DAC nmos, 207 Ohm)
@@ -110,13 +115,63 @@ the single-stage cell equal the table below to the last digit printed.
      - 0.55
      - 0.41
      - 0.86
+   * - startup bias_ratio, 100 ns and 10 us ramps (0.5 to 2)
+     - 0.747, 0.745
+     - 1.484, 1.488
+     - 0.832, 0.830
+     - 1.350, 1.353
+   * - startup cm_error_mv, 100 ns and 10 us ramps (20 mV)
+     - 5.13, 4.76
+     - 10.67, 8.88
+     - 8.07, 8.74
+     - 14.75, 16.18
+   * - rc_tune tuned_error_fast_pct (5 %), code
+     - -1.37, 1
+     - -0.41, 11
+     - -1.35, 1
+     - +0.20, 11
+   * - rc_tune tuned_error_slow_pct (5 %), code
+     - +2.12, 2
+     - -1.42, 11
+     - +2.10, 2
+     - -1.51, 11
+   * - rc_tune untuned_error_fast_pct and _slow_pct
+     - +20.81, +19.86
+     - -15.60, -16.71
+     - +20.83, +19.84
+     - -15.07, -16.80
 
 ota1_ac misses the specification's 50 dB at both hot crossings, by the same cause as at ss_hot
 (see the OTA notes, Known limits). The high temperature, not the process, sets the loss: the
 fast transistors at 105 C and 1.08 V give 46.0 dB, below the 47.7 dB of ss_hot. The master loop
 keeps 55.2 deg at ff_lo_v, 0.2 deg above the specification's 55 deg, so it has no margin there.
-Every other figure holds. The startup bench was not run at the crossings: a run started by
-``make crossings`` was stopped before it ended, because the CI run needed the machine.
+Every other figure holds.
+
+``make crossings`` now runs startup and rc_tune as well. Every figure in the table above comes
+from ``benches/crossings.py`` as changed in the commit that adds this paragraph, run on the cells
+of commit 0a4face (which that commit leaves unchanged), nominal (``--samples 0``). Figures in bold
+miss the specification's limit. startup and rc_tune hold their rows at every crossing:
+
+- startup: the bias comes up after both ramps, 0.745 to 1.488 of its tt current. The common-mode
+  error of the two OTAs is largest at ss_rc_bcs, 16.18 mV after the 10 us ramp against the
+  specification's 20 mV, above the 9.59 mV of the locked corners (ff_cold). Slow transistors with
+  fast passives at 105 C leave 3.8 mV of margin, so this is the crossing to watch when the OTAs
+  change.
+- rc_tune: every search ends inside the range (range flag 0) in 47.6 cycles (fast mode) and 47.5
+  cycles (slow mode). The code follows the passives, not the transistors: 1 or 2 with wcs
+  passives and 11 with bcs passives, whatever the MOS corner. The tuned error stays within
+  +-2.2 %, inside the 3 % stretch as well as the 5 % row. These are nominal runs: the locked
+  corners' worst (+4.14 % in fast mode, ss_cold, sample 1) came from the master comparator's
+  offset in a mismatch sample, and no sample was run at the crossings.
+
+Until this commit ``benches/crossings.py`` kept only the last value that a bench printed under a
+name. startup prints each figure once after each ramp, so the first ramp's figure was dropped:
+at ff_lo_v that was the larger common-mode error (10.67 against 8.88 mV). The script now keeps
+and prints every value, and the table gives both. The deck runs that it rewrites now start ngspice
+with signoff's own start-up file (one thread a run) rather than the kit's; ota1_ac at the four
+crossings gave the same figures to the last digit printed either way. The quantizer's latch
+decision moved by up to 0.04 ns from the earlier table, whose run is not recorded; the figures
+above are from this commit's run.
 
 The two-stage ota1 and ota2 with the start-up (OTA notes, design failures), with the single-stage
 cell in the master, were run at the crossings by ``make crossings`` at commit a0d1800 until it was

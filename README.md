@@ -135,7 +135,7 @@ Block figures outside the rows, on the schematic:
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
 | `master_comparator_offset` | tt (five samples), ss_cold and ff_cold (two each) | master comparator threshold from the divider tap in fast mode, -3.5 to +15.9 mV; the latch's share -3.8 to +14.8 mV against +0.1 to +2.0 mV from the stages ahead of it, through a gain of about 1.5 from the output rise to the latch input; sample 1 gave crossed decisions at every corner, and at one fixed rise at tt it decided 1 and 0 in turn with the latch input unchanged (tuning notes, Master comparator offset) | `signoff sim` at commit fcebf90 |
 | `rc_tune_loaded` (rc_tune with the slave loaded like int1) | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
-| `ota1_ac`, `ota2_ac`, `master_ac` at the crossed corners | four crossings | the figures of `doc/notes/corners.rst` | `make crossings` |
+| the block benches at the crossed corners: `ota1_ac`, `ota2_ac`, `master_ac`, `quantizer_dc`, `switches`, `dac_mismatch`, `startup`, `rc_tune` | four crossings, nominal | every row holds but ota1's DC gain at the two hot crossings (46.0 and 47.3 dB); startup's common-mode error up to 16.2 mV (slow MOS, fast passives, 1.08 V, 105 C); rc_tune's tuned error within +-2.2 % in both modes, every search inside its range (`doc/notes/corners.rst`) | `make crossings` on the cells of 0a4face |
 | `reset_hold` | every corner | int1, int2, rc_tune's slave and the master held in reset after a 5 ns ramp: largest differential output 6.7, 16.6, 19.7 and 2.0 mV at tt, ss_hot, ss_cold and ff_cold; the bench stops at ss_hot and ss_cold on its 100 mV check of the held common mode, which settles late after the ramp and the pulls (`doc/notes/ota.rst`, reset) | `signoff sim --samples 0` on these cells |
 | `reset_loop` | ff_cold | loop gain in reset through the reset switch: 61.4 deg (int1), 56.9 deg (rc_tune's slave), 55.9 deg (int2); tt, ss_hot and ss_cold stop on the bench's 50 mV check of the held common mode | `signoff sim --samples 0` on these cells |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns; 1.17 ns with the units in four pieces (commit d1d9c5d, not in these cells) | `signoff sim` |
@@ -210,7 +210,7 @@ dc_fast at ff_cold stopped in the loop in the CI run of commit 6c9e31e, so this 
 Other targets: `make spectrum SINE=folder` plots the spectrum of a sine_tt record that ran to its
 end; `make loop` prints, for each mode, the stable amplitude at both ends of its delay range and
 the peak SQNR of the summer's present weights and of the mode's own design (`doc/notes/loop.rst`);
-`make crossings` runs the short block benches at the four crossed corners
+`make crossings` runs each block's shortest bench at the four crossed corners
 (`doc/notes/corners.rst`); `make test` runs the unit tests alone.
 
 The project needs the sign-off command `signoff` on the PATH. It runs the benches at the corners
