@@ -178,7 +178,9 @@ with exit 0. The same cells and row benches took 1:31:10 and 627 CPU-minutes in 
 run of commit 02c5d81, so the state of the machine moves these figures by several percent.
 The clean-clone run of commit f122d56, which changed only this README, took 50:59 and
 342 CPU-minutes (user 20,453 s, system 40 s) with every row figure unchanged, so the machine's
-state can move them by more than 40 %. The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes,
+state can move them by more than 40 %. The clean-clone run of commit e070669, which changed no cell or
+row bench, took 50:51 and 353 CPU-minutes (user 21,157 s, system 44 s), with 67 tests passed and
+every row figure equal to f122d56's. The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes,
 and that of a2551de 125 minutes and 848. The submission of commit fb6b428, whose rows and row benches were those of
 9b2d1fe (passed by CI in 5,931 s), did not finish inside CI's 7,200 s, so CI's machines differ by
 at least a fifth. The runs of 3e16683, one job a core, took these wall times:
