@@ -142,7 +142,8 @@ def crossings(bench):
     shutil.rmtree(spice, ignore_errors=True)
     shutil.copytree(ROOT / "build" / "signoff" / f"scribetune.sim.{bench}" / "spice", spice)
     with ThreadPoolExecutor(max_workers=1 + len(BY_REWRITE)) as pool:
-        rest = {name: pool.submit(run_signoff, bench, name, corner, settings) for name, corner, settings in BY_SIGNOFF[1:]}
+        rest = {name: pool.submit(lambda *args: run_signoff(*args)[1], bench, name, corner, settings)
+                for name, corner, settings in BY_SIGNOFF[1:]}
         rest.update({name: pool.submit(run_rewritten, bench, folder, name, renames, vdd, temp)
                      for name, renames, vdd, temp in BY_REWRITE})
         results = {"ss_hi_v": ss_hi_v}
@@ -153,7 +154,7 @@ def crossings(bench):
             except CrossingError as error:
                 errors.append(str(error))
                 continue
-            results[name] = found[1] if isinstance(found, tuple) else found
+            results[name] = found
     return results, errors
 
 
