@@ -195,7 +195,8 @@ row names the run that covers it; "open" means that the fix is not yet in the ci
      - medium
      - Both use the cells (arrays, input resistors, and clkgen in startup), ota1_ac adds the
        summer's load, and startup prints the overshoot and settling of a 10 mV common-mode step
-       for both OTAs (at most 26 % and 112 ns). ota2_ac and master_ac still use stand-ins (open).
+       for both OTAs (at most 26 % and 112 ns). master_ac took its cells later, and ota2_ac
+       still uses stand-ins (C4).
      - ``ota1_ac`` and ``startup`` at every corner
 
 Review of the corners work
@@ -274,10 +275,13 @@ probes at ss_hot and ss_cold. Each row names the run of this change that covers 
      - medium
      - ``comparator_offset`` bisects each comparator's threshold from the summer's inputs with
        mismatch samples. ota2_ac and master_ac run in the sign-off run on the present cells, and
-       ota1_ac prints ``fca_mhz``. ota2_ac and master_ac still use cmim stand-ins for the arrays
-       and a bench pair for master_rc (open).
+       ota1_ac prints ``fca_mhz``. master_ac now carries the master's cells in place of its
+       stand-ins (master_rc held in its window, cap_array_master through code_decoder, both modes
+       and both clock phases). ota2_ac still uses cmim stand-ins for cap_array_small and the
+       summer: with the cells and the whole quantizer on x2 its operating point did not converge
+       at every corner (OTA notes, bench defects), so that part is open.
      - ``comparator_offset`` with five samples at tt (``signoff sim``): 2.7 mV sigma about each
        comparator's mean, largest 8.7 mV, each to about 2 mV because the bisection's first
        bracket was set for the wrong summer gain, and a systematic +4.9 to -4.4 mV across the
        taps that is not traced; ``ota2_ac`` and ``master_ac`` at every corner in the
-       sign-off run
+       sign-off run, master_ac on its cells since the change that gave them to it

@@ -5,7 +5,8 @@ The locked corners pair slow transistors with the low supply and fast transistor
 high supply. The specification allows 1.08 to 1.32 V and -20 to 105 C at any process, so each
 block's shortest bench was also run once at the crossings below. They are outside CI, on the
 schematics, nominal (no mismatch samples), in fast mode where a bench takes one mode; ota2_ac
-and master_ac give the worse of both modes and rc_tune gives each. Between them the eight
+gives the worse of both modes, master_ac the worst of both modes in both clock phases, and
+rc_tune gives each. Between them the eight
 benches hold every leaf cell: bias_gen in startup, ota1, ota2 and the master's OTA in the three
 AC benches, the summer, comparators, ladder and clkgen in quantizer_dc, the DAC units in
 dac_mismatch, every switch class (cap_array_small's included) in switches, and master_rc,
@@ -85,11 +86,11 @@ the single-stage cell equal the table below to the last digit printed.
      - 57.1
      - 63.2
      - 58.7
-   * - master_ac phase_margin_deg, worse mode (55 deg)
-     - 61.9
-     - 55.2
-     - 62.2
-     - 57.1
+   * - master_ac phase_margin_deg, worst of four copies (55 deg)
+     - 68.0
+     - 62.1
+     - 68.3
+     - 64.1
    * - quantizer_dc wrong_codes of 16
      - 0
      - 0
@@ -144,13 +145,15 @@ the single-stage cell equal the table below to the last digit printed.
 ota1_ac misses the specification's 50 dB at both hot crossings, by the same cause as at ss_hot
 (see the OTA notes, Known limits). The high temperature, not the process, sets the loss: the
 fast transistors at 105 C and 1.08 V give 46.0 dB, below the 47.7 dB of ss_hot. The master loop
-keeps 55.2 deg at ff_lo_v, 0.2 deg above the specification's 55 deg, so it has no margin there.
-Every other figure holds.
+has its least margin at ff_lo_v, 62.1 deg in slow mode. Every other figure holds.
 
 ``make crossings`` now runs startup and rc_tune as well. Every figure in the table above comes
 from ``benches/crossings.py`` as changed in the commit that adds this paragraph, run on the cells
-of commit 0a4face (which that commit leaves unchanged), nominal (``--samples 0``). Figures in bold
-miss the specification's limit. startup and rc_tune hold their rows at every crossing:
+of commit 0a4face (which that commit leaves unchanged), nominal (``--samples 0``), except the
+master_ac row. That row comes from ``benches/crossings.py master_ac`` on the bench that carries
+the master's cells (OTA notes, bench defects), in the commit that gave it them, with the cells
+unchanged; on the earlier bench, with stand-ins for master_rc and cap_array_master, it read 61.9,
+55.2, 62.2 and 57.1 deg. Figures in bold miss the specification's limit. startup and rc_tune hold their rows at every crossing:
 
 - startup: the bias comes up after both ramps, 0.745 to 1.488 of its tt current. The common-mode
   error of the two OTAs is largest at ss_rc_bcs, 16.18 mV after the 10 us ramp against the

@@ -63,11 +63,11 @@ constant-gm current falls to 0.65 of that at ss_cold.
      - 62.3
      - 63.2
      - 59.9
-   * - master_ac phase_margin_deg, worse mode
-     - 60.1
-     - 61.2
-     - 62.5
-     - 58.1
+   * - master_ac phase_margin_deg, worst of four copies
+     - 66.7
+     - 67.1
+     - 68.0
+     - 65.4
    * - startup bias_ratio
      - 1.00
      - 1.04
@@ -80,7 +80,9 @@ constant-gm current falls to 0.65 of that at ss_cold.
      - 9.6
 
 The ota1_ac and startup figures come from the benches with the real cells and loads described
-below. The ota2_ac and master_ac figures are from earlier runs of the same cells. dc_gain_db
+below, and the master_ac figures from ``signoff sim`` on the bench that carries the master's cells
+(Bench defects). The ota2_ac figures are from earlier runs of the same cells on its stand-in
+bench. dc_gain_db
 misses the specification's 50 dB at ss_hot and ss_cold (see Known limits).
 
 In an operating point at tt, ota1 draws 0.59 mW, ota2 0.18 mW and bias_gen 0.049 mW. The
@@ -418,3 +420,57 @@ Two-stage cell latched by a fast supply ramp in reset
    to an input, would clear the arrays' differential charge without closing a unity-gain loop, and
    was not tried. reset_hold must pass at every corner and with mismatch before rc_tune is run on
    a two-stage cell again.
+
+Bench defects
+-------------
+
+ota2_ac and master_ac measured their OTAs on stand-ins
+   Both benches loaded the OTA with parts that the circuit does not have, which the design review
+   lists (Review of the corners work, C4). ota2_ac gave int2 cmim stand-ins for cap_array_small
+   and 0.2 pF a side for the summer. master_ac gave ota1 one rppd a side for r_m (w = 1 um
+   against the cell's three pieces of w = 2 um), cmim stand-ins for cap_array_master and, for
+   the master comparator, a PMOS pair on a bench tail directly on the outputs, where master_rc
+   couples its comparator through two 7 um cmim a side beside an offset-storage capacitor.
+
+   master_ac now carries the master as ``master.spice`` draws it: master_rc, ota1 and
+   cap_array_master at code 6 through code_decoder, in four copies (both modes, and ota1's CMFB
+   switches in the phases that clkgen gives for clk low and for clk high). master_rc is held in
+   its window (m_int high, m_reset and m_cmp low). Every switch of master_rc in the window
+   follows win alone, so its own clk is held low; nodesets start its flops in the window's
+   state, and the bench fails unless win is high, rst low and r_m's far end at vrefp in every
+   copy. The comparator's inputs xp and xn float in the window, and their operating point sat
+   at 0.72 V, set by leakage, which nearly turns the comparator's input pair off; in the circuit
+   the offset storage leaves them at the pair's drain levels dp and dn. 100 Mohm from each to its
+   drain holds them there at DC (0.289 V against 0.288 V on dp at tt). ``signoff sim`` at each corner gave a worst margin of 66.7, 67.1, 68.0 and 65.4 deg at
+   tt, ss_hot, ss_cold and ff_cold (slow mode; the two clock phases agree within 0.05 deg),
+   against 60.1 deg at tt on the stand-in bench (``signoff sim`` on commit cb24094) and 58.1 deg
+   at ff_cold in the clean-clone CI run of e070669. The comparator's coupling path loads each
+   output more than the bench pair's gates did, which lowers the loop's crossover (112 to 150 MHz
+   at tt against 150 to 195). The bench takes 35 s to 106 s a corner, against 2 s.
+
+   ota2_ac was built the same way, with rin2, cap_array_small at code 6 through code_decoder and
+   the whole quantizer (summer, ladder and seven comparators) on x2, and it was not taken: the
+   operating point of the four copies did not converge at every corner under any one setting.
+   Each run below is ``signoff sim`` at one corner:
+
+   - as first built, ff_cold failed (gmin and source stepping, then the transient operating
+     point);
+   - with 100 Mohm to vcm on the nodes that float in a phase (the summer's yp and yn while bp is
+     low, each comparator's la and lb while ph2 is low), tt, ss_hot and ff_cold converged and
+     ss_cold was stopped after six minutes;
+   - nodesets on the comparators' latches then made ss_cold converge (97 s) and tt fail (498 s);
+   - with a 1 TOhm shunt on every node and the strobe on in the clk-high copies, tt, ss_hot and
+     ff_cold converged and ss_cold failed (550 s); with the strobe held off in every copy, tt,
+     ss_hot and ss_cold converged and ff_cold did not within four minutes;
+   - with a 1 Gohm shunt and 10 Mohm holds, ff_cold and ss_cold converged, but the shunt pulled
+     ota2's common-mode sense node and the bench's 50 mV check of the output common mode failed.
+
+   In the runs that converged, the worst copy (slow mode, clk high, where the summer holds its
+   x2 capacitors at vcm and x2 sees only the switches) read 59.85 deg at tt, 59.72 at ss_hot,
+   60.35 at ss_cold and 59.27 at ff_cold, each from one of the variants above, against 61.4 deg
+   at tt and 59.9 deg at ff_cold on the stand-in bench. The strobe on or off moved the worst
+   margin by under 0.002 deg at tt and at ss_cold (the ss_cold pair with and without the 1 TOhm
+   shunt). The row is met either way, but the stand-in bench reads up to 1.5 deg above the cells,
+   so ota2_ac stays on its stand-ins as an open item (``ota2_ac_loads`` in signoff/pending). The
+   decks of these variants are not kept in the project. Copies that each run in their own
+   ngspice, or a held quantizer with fewer bistable nodes, were not tried.
