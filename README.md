@@ -135,7 +135,7 @@ Block figures outside the rows, on the schematic:
 | `comparator_offset` | tt | seven comparators in five mismatch samples, referred to the summer output at the strobe: largest 8.7 mV, 2.7 mV sigma about each comparator's mean, and a systematic part from +4.9 mV (k = 0) to -4.4 mV (k = 6) whose cause is not traced; brackets up to 4.0 mV wide (`doc/notes/quantizer.rst`) | `signoff sim --samples 5` |
 | `master_comparator_offset` | tt (five samples), ss_cold and ff_cold (two each) | master comparator threshold from the divider tap in fast mode, -3.5 to +15.9 mV; the latch's share -3.8 to +14.8 mV against +0.1 to +2.0 mV from the stages ahead of it, through a gain of about 1.5 from the output rise to the latch input; sample 1 gave crossed decisions at every corner, and at one fixed rise at tt it decided 1 and 0 in turn with the latch input unchanged (tuning notes, Master comparator offset) | `signoff sim` at commit fcebf90 |
 | `rc_tune_loaded` (rc_tune with the slave loaded like int1) | tt (two samples), ss_hot | time constant that the loop sees, from the input step: fast mode +12.7 to +14.7 % at tt and +21.5 % at ss_hot, against +0.8 to +1.0 % and +2.3 % across R1; slow mode +5.3 to +6.8 % and +9.2 % (`doc/notes/tuning.rst`) | `signoff sim`, before the sign-off run of this landing |
-| the block benches at the crossed corners: `ota1_ac`, `ota2_ac`, `master_ac`, `quantizer_dc`, `switches`, `dac_mismatch`, `startup`, `rc_tune` | four crossings, nominal | every row holds but ota1's DC gain at the two hot crossings (46.0 and 47.3 dB); startup's common-mode error up to 16.2 mV (slow MOS, fast passives, 1.08 V, 105 C); rc_tune's tuned error within +-2.2 % in both modes, every search inside its range (`doc/notes/corners.rst`) | `make crossings` on the cells of 0a4face |
+| the block benches at the crossed corners: `ota1_ac`, `ota2_ac`, `master_ac`, `quantizer_dc`, `switches`, `dac_mismatch`, `startup`, `rc_tune` | four crossings, nominal | every row holds but ota1's DC gain at the two hot crossings (46.0 and 47.3 dB); startup's common-mode error up to 16.2 mV (slow MOS, fast passives, 1.08 V, 105 C); rc_tune's tuned error within +-2.2 % in both modes, every search inside its range; the master loop's least margin 62.1 deg (ff_lo_v, on the bench with the master's cells) (`doc/notes/corners.rst`) | `make crossings` on the cells of 0a4face; master_ac by `benches/crossings.py master_ac` at commit 3de766a |
 | `reset_hold` | every corner | int1, int2, rc_tune's slave and the master held in reset after a 5 ns ramp: largest differential output 6.7, 16.6, 19.7 and 2.0 mV at tt, ss_hot, ss_cold and ff_cold; the bench stops at ss_hot and ss_cold on its 100 mV check of the held common mode, which settles late after the ramp and the pulls (`doc/notes/ota.rst`, reset) | `signoff sim --samples 0` on these cells |
 | `reset_loop` | ff_cold | loop gain in reset through the reset switch: 61.4 deg (int1), 56.9 deg (rc_tune's slave), 55.9 deg (int2); tt, ss_hot and ss_cold stop on the bench's 50 mV check of the held common mode | `signoff sim --samples 0` on these cells |
 | `dac_mismatch` | tt | 5.6977 uA a unit, DAC delay 0.57 ns; 1.17 ns with the units in four pieces (commit d1d9c5d, not in these cells) | `signoff sim` |
@@ -187,7 +187,8 @@ at least a fifth. The runs of 3e16683, one job a core, took these wall times:
 
 | Bench | Runs | Periods | Time of one run |
 |---|---|---|---|
-| ota1_ac, ota2_ac, master_ac | 4 corners each | | under 1 minute |
+| ota1_ac, ota2_ac | 4 corners each | | under 1 minute |
+| master_ac | 4 corners | | 35 s to 106 s (`signoff sim` at commit 3de766a, on the master's cells) |
 | startup | 4 corners | | 7.6 to 7.9 minutes (about 14 with the common-mode step, which moved to `cm_step`) |
 | rc_tune | 4 corners x 2 samples | a search and a slave run in each mode; the search stops at done | 17.5 to 19.6 minutes |
 | dc_fast | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 27 to 29 minutes (capped at 75) |
