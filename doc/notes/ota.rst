@@ -81,7 +81,7 @@ constant-gm current falls to 0.65 of that at ss_cold.
 
 The ota1_ac and startup figures come from the benches with the real cells and loads described
 below, and the master_ac figures from ``signoff sim`` on the bench that carries the master's cells
-(Bench defects). The ota2_ac figures are from earlier runs of the same cells on its stand-in
+(Bench defects), equal to the clean-clone CI run of commit 4ca5858. The ota2_ac figures are from earlier runs of the same cells on its stand-in
 bench. dc_gain_db
 misses the specification's 50 dB at ss_hot and ss_cold (see Known limits).
 
@@ -461,7 +461,8 @@ ota2_ac and master_ac measured their OTAs on stand-ins
    - nodesets on the comparators' latches then made ss_cold converge (97 s) and tt fail (498 s);
    - with a 1 TOhm shunt on every node and the strobe on in the clk-high copies, tt, ss_hot and
      ff_cold converged and ss_cold failed (550 s); with the strobe held off in every copy, tt,
-     ss_hot and ss_cold converged and ff_cold did not within four minutes;
+     ss_hot and ss_cold converged, and at ff_cold gmin and source stepping both failed within
+     eight minutes (ngspice on the deck that signoff wrote, stopped there);
    - with a 1 Gohm shunt and 10 Mohm holds, ff_cold and ss_cold converged, but the shunt pulled
      ota2's common-mode sense node and the bench's 50 mV check of the output common mode failed.
 

@@ -61,7 +61,10 @@ their duty and trtol variants) drive the input through 50 Ohm a side, the refere
 Figures marked CI come from `signoff run signoff/scribetune.toml` inside the clean-clone
 `.ci/run` of commit 3e16683 on this machine, the circuit and row benches of this landing, each the
 worst over the corners and samples that its row names. Every one equals the figure of the CI run of
-commit 02c5d81, whose cells and row benches are the same.
+commit 02c5d81, whose cells and row benches are the same. The master OTA's phase margin comes from
+the clean-clone CI run of commit 4ca5858, where master_ac measures ota1's loop on the master's own
+cells in place of stand-ins (`doc/notes/ota.rst`, bench defects); on the stand-ins it read 58.1 deg.
+Every other row figure of that run equals 3e16683's.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -73,7 +76,7 @@ commit 02c5d81, whose cells and row benches are the same.
 | First OTA DC gain, with the summer's load | at least 50 dB | 47.7 dB | ss_hot | pending: missed at ss_hot and ss_cold (49.7 dB) |
 | First OTA phase margin | at least 55 deg | 83.4 deg | ff_cold | met (CI, schematic) |
 | Second OTA phase margin | at least 55 deg | 59.9 deg | ff_cold | met (CI, schematic) |
-| Master OTA phase margin | at least 55 deg | 58.1 deg | ff_cold | met (CI, schematic) |
+| Master OTA phase margin | at least 55 deg | 65.4 deg | ff_cold | met (CI of 4ca5858, schematic, on the master's cells) |
 | Bias current after a supply ramp, share of typical | 0.5 to 2.0 | 0.65 | ss_cold | met (CI, schematic) |
 | OTA output common-mode error after start-up | at most 20 mV | 9.6 mV | ff_cold | met (CI, schematic) |
 | DC mean at +0.5 FS, fast mode, four corners | within 2 % FS | +0.22 % FS | tt and ss_hot | met (CI, schematic) |
@@ -180,7 +183,9 @@ The clean-clone run of commit f122d56, which changed only this README, took 50:5
 342 CPU-minutes (user 20,453 s, system 40 s) with every row figure unchanged, so the machine's
 state can move them by more than 40 %. The clean-clone run of commit e070669, which changed no cell or
 row bench, took 50:51 and 353 CPU-minutes (user 21,157 s, system 44 s), with 67 tests passed and
-every row figure equal to f122d56's. The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes,
+every row figure equal to f122d56's. The clean-clone run of commit 4ca5858, whose master_ac carries
+the master's cells, took 47:17 and 327 CPU-minutes (user 19,602 s, system 40 s), with 67 tests
+passed, SIGNOFF OPEN and exit 0. The clean-clone run of commit 6ce5254 took 1:48:36 and 719 CPU-minutes,
 and that of a2551de 125 minutes and 848. The submission of commit fb6b428, whose rows and row benches were those of
 9b2d1fe (passed by CI in 5,931 s), did not finish inside CI's 7,200 s, so CI's machines differ by
 at least a fifth. The runs of 3e16683, one job a core, took these wall times:
@@ -188,7 +193,7 @@ at least a fifth. The runs of 3e16683, one job a core, took these wall times:
 | Bench | Runs | Periods | Time of one run |
 |---|---|---|---|
 | ota1_ac, ota2_ac | 4 corners each | | under 1 minute |
-| master_ac | 4 corners | | 35 s to 106 s (`signoff sim` at commit 3de766a, on the master's cells) |
+| master_ac | 4 corners | | 37 s to 118 s in the CI run of 4ca5858, on the master's cells (35 s to 106 s alone in `signoff sim`) |
 | startup | 4 corners | | 7.6 to 7.9 minutes (about 14 with the common-mode step, which moved to `cm_step`) |
 | rc_tune | 4 corners x 2 samples | a search and a slave run in each mode; the search stops at done | 17.5 to 19.6 minutes |
 | dc_fast | 4 corners and 3 samples at tt | 192, of which 50 up to done at trtol 1 | 27 to 29 minutes (capped at 75) |
