@@ -81,8 +81,8 @@ constant-gm current falls to 0.65 of that at ss_cold.
 
 The ota1_ac and startup figures come from the benches with the real cells and loads described
 below, and the master_ac figures from ``signoff sim`` on the bench that carries the master's cells
-(Bench defects), equal to the clean-clone CI run of commit 4ca5858. The ota2_ac figures are from earlier runs of the same cells on its stand-in
-bench. dc_gain_db
+(Bench defects), equal to the clean-clone CI run of commit 4ca5858. The ota2_ac figures are
+from earlier runs of the same cells on its stand-in bench. dc_gain_db
 misses the specification's 50 dB at ss_hot and ss_cold (see Known limits).
 
 In an operating point at tt, ota1 draws 0.59 mW, ota2 0.18 mW and bias_gen 0.049 mW. The
@@ -441,12 +441,16 @@ ota2_ac and master_ac measured their OTAs on stand-ins
    copy. The comparator's inputs xp and xn float in the window, and their operating point sat
    at 0.72 V, set by leakage, which nearly turns the comparator's input pair off; in the circuit
    the offset storage leaves them at the pair's drain levels dp and dn. 100 Mohm from each to its
-   drain holds them there at DC (0.289 V against 0.288 V on dp at tt). ``signoff sim`` at each corner gave a worst margin of 66.7, 67.1, 68.0 and 65.4 deg at
-   tt, ss_hot, ss_cold and ff_cold (slow mode; the two clock phases agree within 0.05 deg),
-   against 60.1 deg at tt on the stand-in bench (``signoff sim`` on commit cb24094) and 58.1 deg
+   drain holds them there at DC (0.289 V against 0.288 V on dp at tt). ``signoff sim`` at each
+   corner gave a worst margin of 66.7, 67.1, 68.0 and 65.4 deg at tt, ss_hot, ss_cold and
+   ff_cold (slow mode; the two clock phases agree within 0.07 deg), against 60.1 deg at tt on the stand-in bench (``signoff sim`` on commit cb24094) and 58.1 deg
    at ff_cold in the clean-clone CI run of e070669. The comparator's coupling path loads each
    output more than the bench pair's gates did, which lowers the loop's crossover (112 to 150 MHz
-   at tt against 150 to 195). The bench takes 35 s to 106 s a corner, against 2 s.
+   at tt against 150 to 195). The bench takes 35 s to 106 s a corner in ``signoff sim``, against
+   2 s. Its operating point is sensitive to the order of the netlist: the same copies written as
+   one bench subcircuit each, with nothing else changed, gave equal figures at ff_cold and failed
+   to converge at tt (win low in one copy), so the deck stays as it is, which converges at the
+   four corners and the four crossings.
 
    ota2_ac was built the same way, with rin2, cap_array_small at code 6 through code_decoder and
    the whole quantizer (summer, ladder and seven comparators) on x2, and it was not taken: the
